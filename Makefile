@@ -1,0 +1,65 @@
+CELLS := lna phase_gen mixer bb_amp cal_dac cal_mux comparator bias
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CORNER ?= tt_1v20_27C
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LOOPS := build/netlist/bb_amp_loop.spice build/netlist/lna_loop.spice
+
+.PHONY: all netlists rtl schematics check-schematics test check-meas signoff rx clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS) $(LOOPS)
+
+# xschem comments out the top cell's .subckt lines; restore them for the benches
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+	grep -q '^\.subckt $* ' $@
+
+# Copies with the feedback loops opened for the stab bench. bb_amp: Rf, Cf and the
+# CM sense move from the outputs to OUTP_FB and OUTN_FB. lna: Rf leaves the drains for DF.
+build/netlist/bb_amp_loop.spice: build/netlist/bb_amp.spice
+	sed -e 's/^\.subckt bb_amp \(.*\)$$/.subckt bb_amp_loop \1 OUTP_FB OUTN_FB/' -e 's/^\.ends.*/.ends/' \
+	    -e '/^X\(RFP\|CFP\|RSP\|CSP\) /s/ OUTP / OUTP_FB /' \
+	    -e '/^X\(RFN\|CFN\|RSN\|CSN\) /s/ OUTN / OUTN_FB /' $< > $@
+	test $$(grep -c '^X.*_FB ' $@) -eq 8
+
+build/netlist/lna_loop.spice: build/netlist/lna.spice
+	sed -e 's/^\.subckt lna \(.*\)$$/.subckt lna_loop \1 D DF/' -e 's/^\.ends.*/.ends/' \
+	    -e 's/^XRF D /XRF DF /' $< > $@
+	grep -q '^XRF DF ' $@
+
+rtl: build/rtl/cal_sar.vvp
+
+build/rtl/cal_sar.vvp: rtl/cal_sar.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# The schematics are drawn from the device lists and committed. Redraw after editing a list.
+schematics:
+	for cell in $(CELLS); do $(PYTHON) tools/mksch.py cells/devices/$$cell.txt cells/$$cell.sch || exit 1; done
+
+check-schematics:
+	@mkdir -p build/drawn
+	@for cell in $(CELLS); do \
+	  $(PYTHON) tools/mksch.py cells/devices/$$cell.txt build/drawn/$$cell.sch || exit 1; \
+	  cmp -s build/drawn/$$cell.sch cells/$$cell.sch || { echo "cells/$$cell.sch is not drawn from cells/devices/$$cell.txt"; exit 1; }; \
+	done
+
+check-meas:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: all check-schematics check-meas signoff
+
+rx: all
+	signoff sim signoff/leemix.toml rx --corner $(CORNER)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,21 @@
+* rx: the power-up sequence, calibration from reset, release, then the tone at the LO in steps
+.include benches/leemix.inc
+
+* RF SOURCE
+* Off until the LO starts at 1.65 us, then 0.5 mV at RFIN with phase steps at 1.95 and 2.2 us
+Bsource source 0 V = time < 1.65u ? 0 : 1m * cos(2*pi*flo*time + (time < 1.95u ? 0 : (time < 2.2u ? pi/2 : pi)))
+Rsource source block 50
+Cblock block rfin 100p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfin) v(outip) v(outin) v(outqp) v(outqn) v(done)
+tran 100p 2.45u
+let rfin = v(rfin)
+let outi = v(outip) - v(outin)
+let outq = v(outqp) - v(outqn)
+wrdata rx.dat rfin outi outq
+meas tran done_us when v(done)=0.6 rise=1
+.endc
+.end

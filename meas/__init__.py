@@ -1,0 +1,1 @@
+"""Measurements that the Leemix benches run on ngspice's output."""

@@ -1,0 +1,69 @@
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from meas import gain
+from records import stepped_tone, write
+
+FLO = 928e6
+ENDS = [300e-9, 550e-9, 800e-9]
+
+
+def test_solver_recovers_parts():
+    offset, wanted, image = 0.01 - 0.02j, 0.3 * cmath.exp(0.7j), 0.02 * cmath.exp(-1.1j)
+    steps = [offset + wanted * cmath.exp(1j * t) + image * cmath.exp(-1j * t) for t in (0, math.pi / 2, math.pi)]
+    found = gain.solve_steps(*steps)
+    assert found[0] == pytest.approx(offset)
+    assert found[1] == pytest.approx(wanted)
+    assert found[2] == pytest.approx(image)
+
+
+def test_gain_and_sideband_known_answer():
+    record = stepped_tone(FLO, 0.5e-3, 0.004, 0.010 * cmath.exp(0.3j), 0.0005 * cmath.exp(2.0j), ENDS)
+    value, sideband, rfin, offset = gain.step_figures(record, FLO, ENDS, 100e-9)
+    assert value == pytest.approx(20.0, rel=0.01)
+    assert 20 * math.log10(sideband) == pytest.approx(26.02, abs=0.05)
+    assert rfin == pytest.approx(0.5e-3, rel=0.01)
+    assert offset == pytest.approx(0.004, abs=1e-5)
+
+
+def test_swapped_sign_reads_as_image():
+    record = stepped_tone(FLO, 0.5e-3, 0.0, 0.010, 0.0005, ENDS)
+    record["outq"] = -record["outq"]
+    value, sideband, _, _ = gain.step_figures(record, FLO, ENDS, 100e-9)
+    assert value == pytest.approx(1.0, rel=0.02)
+    assert sideband < 0.1
+
+
+def test_offset_tone_rejection():
+    time = np.arange(0, 400e-9 + 2.5e-12, 5e-12)
+    rfin = 1e-3 * np.cos(2 * np.pi * (FLO + 20e6) * time)
+    baseband = 2e-3 * np.exp(2j * np.pi * 20e6 * time) + 5e-3 * np.exp(-2j * np.pi * 20e6 * time)
+    record = {"time": time, "rfin": rfin, "outi": baseband.real, "outq": baseband.imag}
+    assert gain.offset_tone_gain(record, FLO, 20e6, 100e-9, 400e-9) == pytest.approx(2.0, rel=0.01)
+
+
+def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "cg.dat", stepped_tone(FLO, 0.5e-3, 0.0, 0.01, 0.0001, ENDS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert gain.main(["cg.dat", "--ends", "300e-9,550e-9,800e-9", "--span", "100e-9"]) == 0
+    out = capsys.readouterr().out
+    assert "gain_db = 26.0" in out
+    assert "sideband_db = 40" in out
+
+
+def test_command_fails_on_garbled_record(tmp_path, monkeypatch):
+    (tmp_path / "cg.dat").write_text("time rfin outi outq\n0 0 0 0\n1e-9 nan? 0 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert gain.main(["cg.dat", "--ends", "300e-9,550e-9,800e-9", "--span", "100e-9"]) == 1
+
+
+def test_command_fails_without_flo(tmp_path, monkeypatch):
+    write(tmp_path / "cg.dat", stepped_tone(FLO, 0.5e-3, 0.0, 0.01, 0.0001, ENDS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_FLO", raising=False)
+    assert gain.main(["cg.dat", "--ends", "300e-9,550e-9,800e-9", "--span", "100e-9"]) == 1

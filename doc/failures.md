@@ -1,0 +1,49 @@
+# Design failures
+
+Each failure met while building the first cut, with its cause and fix.
+
+## LNA gm collapses at ss_1v08_m40C
+- Seen: the first simulation of the project, the operating point of a plain self-biased inverter
+  (180u/360u at 0.13u, Rf connected). At tt it drew 4.25 mA with gm 81.6 mS. At ss_1v08_m40C it
+  drew 0.376 mA with gm 18.1 mS, 22% of tt, with both devices 20 mV above threshold.
+- Cause: the inverter's bias point is VDD minus two thresholds, which leaves almost nothing at
+  1.08 V when the thresholds are highest. A PMOS current header would need Vgs,n + Vsg,p + Vds,header,
+  more than 1.08 V at that corner.
+- Fix: the NMOS keeps the self-biased input, and the PMOS gate is AC-coupled from the input through
+  2 pF and biased from a diode fed by IB, so its current is mirrored 100:1 from the bias block.
+  gm holds at 48.5 mS (70% of tt) at ss_1v08_m40C, with 0.2 V of PMOS headroom.
+
+## bb_amp second stable state
+- Seen: at ss_1v08_m40C the amplifier settled with both outputs high and the input pair's tail starved.
+- Cause: with the DAC's common-mode current and the first-stage loads all plain sinks, the
+  first-stage load nodes could be pulled low enough to cut off the tail.
+- Fix: a 30 uA PMOS pull-up on each first-stage load node covers the DAC's 23 uA common-mode
+  current. Forcing the bad state with a nodeset now recovers at all four corners.
+
+## Comparator decided wrongly at tt
+- Seen: the StrongARM's outputs fed a NOR SR latch directly, and a 0.25 mV input was resolved the
+  wrong way after a decision of the other sign.
+- Cause: the latch's input load on each StrongARM output depended on the previous decision.
+- Fix: matched inverters buffer both outputs into a NAND SR latch.
+
+## Stability bench read a loop gain of -18 dB
+- Seen: the first stab run found no unity crossing for the differential loop and a CM margin of 313 degrees.
+- Cause: the bench returned the 600 ohm source resistors and the LNA load to the bias block's VCM
+  ladder. The amplifier's inputs drew DC through R1 and pulled VCM to 0.12 V, so the amplifier
+  sat far from its operating point.
+- Fix: the source network returns to a quiet 0.3 VDD source. Margins are now 65 and 56 degrees at tt.
+
+## LNA output resistance read twice its value
+- Seen: the nf bench reported Rout = 146 ohm against 78 ohm from the LNA's own bench.
+- Cause: the Thevenin resistance was taken from the magnitudes of the open and loaded gains, and
+  was normalised to the RFIN voltage, which moves when the output is loaded.
+- Fix: the complex gains from the source EMF are used, with the source connected. Rout = 78 ohm.
+
+## Whole-chain transients too slow for CI
+- Seen: a 20 ns slice of cg took 61 s at tt (about 3 s per simulated ns), which put a single
+  cg run near 40 minutes.
+- Cause: 400 PSP devices evaluated at every Newton iteration, 180 of them in the two DACs,
+  whose 63 unit sinks were separate instances.
+- Fix: each DAC bit is one multi-finger sink (one mismatch draw a bit, with the bit's whole area),
+  which takes the DACs from 90 to 33 devices each. The reception benches run with reltol 1e-3 and
+  the trapezoidal method. See the CPU table in the README for the rate that this gives.
