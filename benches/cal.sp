@@ -10,7 +10,7 @@ Cblock block rfin 100p
 set wr_singlescale
 set wr_vecnames
 save v(rst_n) v(calclk) v(done) v(outip) v(outin) v(outqp) v(outqn)
-tran 100p 1.85u
+tran 1n 1.801u
 let rst = v(rst_n)
 let calclk = v(calclk)
 let done = v(done)

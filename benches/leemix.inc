@@ -5,11 +5,11 @@
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
 
 * SUPPLY AND CLOCKS
-* DONE rises on the 15th CALCLK edge, at 1.6 us; CLK2X starts 50 ns later
+* DONE rises on the 15th CALCLK edge, at 1.6 us, and CLK2X starts with it
 VDD vdd 0 {vdd}
 Vcalclk calclk 0 pulse(0 {vdd} 100n 100p 100p 49.9n 100n)
 Vreset rst_n 0 pwl(0 0 120n 0 120.1n {vdd})
-Vclock clock_source 0 pulse(0 {vdd} 1.65u 30p 30p {0.5/(2*flo) - 30p} {1/(2*flo)})
+Vclock clock_source 0 pulse(0 {vdd} 1.601u 30p 30p {0.5/(2*flo) - 30p} {1/(2*flo)})
 Rclock clock_source clk2x 50
 
 * DUT

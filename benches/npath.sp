@@ -28,7 +28,7 @@ Btest 0 rf I = 20u * cos(2*pi*flo*time) + 20u * cos(2*pi*(flo + 20meg)*time)
 set wr_singlescale
 set wr_vecnames
 save v(rf)
-tran 5p 600n 0 10p
+tran 100p 600n 0 100p
 let rf = v(rf)
 wrdata npath.dat rf
 .endc

@@ -2,8 +2,8 @@
 .include benches/leemix.inc
 
 * RF SOURCE
-* Off until the LO starts at 1.65 us, then 0.5 mV at RFIN with phase steps at 1.95 and 2.2 us
-Bsource source 0 V = time < 1.65u ? 0 : 1m * cos(2*pi*flo*time + (time < 1.95u ? 0 : (time < 2.2u ? pi/2 : pi)))
+* Off until the LO starts at 1.601 us, then 0.5 mV at RFIN with phase steps at 1.901 and 2.151 us
+Bsource source 0 V = time < 1.601u ? 0 : 1m * cos(2*pi*flo*time + (time < 1.901u ? 0 : (time < 2.151u ? pi/2 : pi)))
 Rsource source block 50
 Cblock block rfin 100p
 
@@ -11,11 +11,10 @@ Cblock block rfin 100p
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(outip) v(outin) v(outqp) v(outqn) v(done)
-tran 100p 2.45u
+tran 1n 2.401u
 let rfin = v(rfin)
 let outi = v(outip) - v(outin)
 let outq = v(outqp) - v(outqn)
 wrdata rx.dat rfin outi outq
-meas tran done_us when v(done)=0.6 rise=1
 .endc
 .end

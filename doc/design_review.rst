@@ -104,7 +104,10 @@ Each case below names the bench, run or test that covers it, or the later part t
        only through the two R1 while the opposite switch is open. Zs roughly doubles, gain
        drops by about 5.6 dB and the LNA sees about 277 ohm at 20 MHz offset instead of 27 ohm.
      - serious
-     - About 20 pF of MIM from each baseband node to VSS, beside the floating Cbb.
+     - About 20 pF of MIM from each baseband node to VSS, beside the floating Cbb. The case held.
+       A one-off run of the npath deck at tt on a copy of the mixer netlist without those
+       capacitors read 311 ohm at the LO and 246 ohm at 20 MHz offset (schematic, not repeated
+       in CI). With them the npath bench reads 125 ohm and 45 ohm (schematic).
      - npath at tt (row npath_return_path, z_offset_ohm at most 60 ohm)
    * - R2.2
      - The noise figure named no baseband frequency, so flicker noise could be left out of a
