@@ -49,6 +49,7 @@ def main(argv=None):
     parser.add_argument("--span", type=float, required=True, help="averaging span before each end, s")
     parser.add_argument("--offset-tone", type=float, help="offset of the second tone from the LO, Hz")
     parser.add_argument("--offset-window", help="start:stop of the second tone's record, s")
+    parser.add_argument("--figures", default="gain_db,sideband_db,rfin_mv", help="figures to print, of the step mode")
     args = parser.parse_args(argv)
     try:
         flo = env_float("SIGNOFF_FLO")
@@ -58,11 +59,16 @@ def main(argv=None):
         record = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record), ["time", "rfin", "outi", "outq"])
         gain, sideband, rfin, offset = step_figures(record, flo, ends, args.span)
         if args.offset_tone is None:
-            report(gain_db=db(gain), sideband_db=db(sideband), rfin_mv=1e3 * rfin)
+            figures = {"gain_db": db(gain), "sideband_db": db(sideband), "rfin_mv": 1e3 * rfin}
+            names = args.figures.split(",")
+            unknown = [name for name in names if name not in figures]
+            if unknown:
+                raise MeasurementError(f"no figure {', '.join(unknown)}")
+            report(**{name: figures[name] for name in names})
         else:
             start, stop = (float(value) for value in args.offset_window.split(":"))
             far = offset_tone_gain(record, flo, args.offset_tone, start, stop)
-            report(rejection_db=db(gain / far), gain_db=db(gain))
+            report(rejection_db=db(gain / far))
     except (MeasurementError, ValueError) as error:
         print(f"gain: {error}", file=sys.stderr)
         return 1

@@ -41,8 +41,8 @@ def main(argv=None):
         flo = env_float("SIGNOFF_FLO")
         start, stop = (float(value) for value in args.window.split(":"))
         record = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record), ["time", "rfin", "outi", "outq"])
-        iip3, gain = measure(record, flo, args.near, args.far, args.pilot, start, stop)
-        report(iip3_dbm=iip3, pilot_gain_db=gain)
+        iip3, _ = measure(record, flo, args.near, args.far, args.pilot, start, stop)
+        report(iip3_dbm=iip3)
     except (MeasurementError, ValueError) as error:
         print(f"im3: {error}", file=sys.stderr)
         return 1

@@ -191,8 +191,10 @@ def main(argv=None):
         dac_ports = (" ".join(ports), " ".join(port.replace("trimi", "trimq") for port in ports))
         factor, edge, lna_factor, lna_gain, rout, rsw, zs = measure(flo, vdd, (args.low, args.high), args.points,
                                                                     dac_ports)
-        report(nf_db=10 * math.log10(factor), nf_edge_db=10 * math.log10(edge), lna_nf_db=10 * math.log10(lna_factor),
-               lna_gain_db=20 * math.log10(lna_gain), rout_ohm=rout, rsw_ohm=rsw, zs_ohm=zs)
+        report(nf_db=10 * math.log10(factor), nf_edge_db=10 * math.log10(edge))
+        with open(os.path.join(spice.workdir(), "nf_parts.txt"), "w") as handle:
+            handle.write(f"lna_nf_db {10 * math.log10(lna_factor):.6g}\nlna_gain_db {20 * math.log10(lna_gain):.6g}\n"
+                         f"rout_ohm {rout:.6g}\nrsw_ohm {rsw:.6g}\nzs_ohm {zs:.6g}\n")
     except MeasurementError as error:
         print(f"nf: {error}", file=sys.stderr)
         return 1

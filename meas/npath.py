@@ -25,7 +25,9 @@ def main(argv=None):
         start, stop = (float(value) for value in args.window.split(":"))
         record = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record), ["time", "rf"])
         inband, outside = impedances(record, flo, args.offset, args.current, start, stop)
-        report(z_lo_ohm=inband, z_offset_ohm=outside)
+        report(z_offset_ohm=outside)
+        with open(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "npath_inband.txt"), "w") as handle:
+            handle.write(f"z_lo_ohm {inband:.6g}\n")
     except (MeasurementError, ValueError) as error:
         print(f"npath: {error}", file=sys.stderr)
         return 1

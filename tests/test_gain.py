@@ -67,3 +67,28 @@ def test_command_fails_without_flo(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_FLO", raising=False)
     assert gain.main(["cg.dat", "--ends", "300e-9,550e-9,800e-9", "--span", "100e-9"]) == 1
+
+
+def test_command_prints_only_the_figures_asked(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "rx.dat", stepped_tone(FLO, 0.5e-3, 0.0, 0.01, 0.0001, ENDS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert gain.main(["rx.dat", "--ends", "300e-9,550e-9,800e-9", "--span", "100e-9", "--figures", "gain_db"]) == 0
+    assert capsys.readouterr().out.startswith("gain_db = 26.0")
+
+
+def test_command_refuses_an_unknown_figure(tmp_path, monkeypatch):
+    write(tmp_path / "rx.dat", stepped_tone(FLO, 0.5e-3, 0.0, 0.01, 0.0001, ENDS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert gain.main(["rx.dat", "--ends", "300e-9,550e-9,800e-9", "--span", "100e-9", "--figures", "gain"]) == 1
+
+
+def test_rejection_command_prints_rejection_alone(tmp_path, monkeypatch, capsys):
+    record = stepped_tone(FLO, 0.5e-3, 0.0, 0.01, 0.0001, ENDS)
+    write(tmp_path / "rej.dat", record)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert gain.main(["rej.dat", "--ends", "300e-9,550e-9,700e-9", "--span", "100e-9",
+                      "--offset-tone", "20e6", "--offset-window", "700e-9:800e-9"]) == 0
+    assert capsys.readouterr().out.startswith("rejection_db = ")

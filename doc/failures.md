@@ -47,3 +47,41 @@ Each failure met while building the first cut, with its cause and fix.
 - Fix: each DAC bit is one multi-finger sink (one mismatch draw a bit, with the bit's whole area),
   which takes the DACs from 90 to 33 devices each. The reception benches run with reltol 1e-3 and
   the trapezoidal method. See the CPU table in the README for the rate that this gives.
+
+## LO90 and LO270 stuck low in the whole chain
+- Seen: in the first cg run the Q phases never pulsed and the gain read -41 dB. The same thing
+  happened in 3 of 30 mismatch samples of the phase bench.
+- Cause: the divider had no reset. A DC operating point of the static master-slave latch settles
+  at its metastable point (master and master_bar both near 0.77 V), and with no noise in the
+  transient it never resolves in some circuits.
+- Fix: HOLD now also resets the divider (master and slave low, their complements high), so every
+  start from HOLD begins in the same state. The benches hold HOLD high for the first 2 ns.
+
+## Q offset kicked at release
+- Seen: in the first cal runs the Q output jumped by about 45 mV when DONE rose and was still
+  5 to 8 mV off 200 ns later.
+- Cause: the bench started CLK2X 50 ns after DONE. With CLK2X stopped low and HOLD released, LO90
+  was on alone, and the LNA switching on at DONE moved its drain by 0.5 V, which Cc coupled into
+  BB90 only.
+- Fix: CLK2X starts with DONE, as the plan intends, so the LNA's turn-on step is shared by all
+  four paths. Holding the LNA drain at its operating voltage while EN is low would remove the step
+  itself and is left for the next revision.
+
+## Baseband common mode lost at ss_1v08_85C
+- Seen: in the cg run at ss_1v08_85C the gain was 7.5 dB. Both amplifiers sat with their outputs
+  near 0.18 V against VCM at 0.32 V.
+- Cause: at that corner the bias block gives 1.28 times its typical current to the amplifiers and
+  1.35 times to the DACs. The first-stage balance then needs more correction than the
+  common-mode loop's controlled loads can give, and with no DC path into the baseband nodes
+  other than the amplifier itself the common mode drifts to where the loop runs out of range.
+- Fix: not made in the first cut. The rows at ss_1v08_85C stay in signoff/pending with their
+  figures. The next revision will widen the controlled share of the first-stage load or trim the
+  fixed loads from the same reference as the DAC.
+
+## Whole-chain transients with the logic are twice as slow
+- Seen: the reception part of the cal bench takes 145 time points per ns, against 75 in cg,
+  with the same circuit and options.
+- Cause: found by elimination (removing one XSPICE instance at a time): any d_cosim instance in
+  the circuit doubles the number of analog time points, even when its outputs are static.
+- Fix: none found in ngspice's options. The calibration part runs with a 1 ns step limit, which
+  took it from 16,600 to 2,900 time points, and the cost of the 200 ns of reception is accepted.
