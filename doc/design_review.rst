@@ -114,5 +114,7 @@ Each case below names the bench, run or test that covers it, or the later part t
        zero-IF receiver (8.9 dB at 100 kHz against 5.4 dB at 3 MHz in the review's example).
      - serious
      - nf_db is the noise factor averaged over a 10 kHz to 500 kHz channel. The amplifier's
-       input pair is 600u/1.5u for a flicker corner near 75 kHz.
+       input pair is 600u/1.5u for a flicker corner near 75 kHz. The case held in part: the nf
+       bench at tt (schematic, an estimate from .noise) gives 5.2 dB over the channel and 7.9 dB
+       at 10 kHz, so the channel's low edge sits close to the 8 dB limit.
      - nf at every corner, stretch row nf_channel_edge (spot figure at 10 kHz), tests/test_nf.py

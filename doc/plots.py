@@ -13,18 +13,22 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas.waves import load  # noqa: E402
 
 
+def finish(figure, axis, labels, title, path, legend):
+    axis.set_xlabel(labels[0])
+    axis.set_ylabel(labels[1])
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8, **legend)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def conversion(record, path, title):
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     axis.plot(record["time"] * 1e9, record["outi"] * 1e3, label="I")
     axis.plot(record["time"] * 1e9, record["outq"] * 1e3, label="Q")
     for step in (300, 550):
         axis.axvline(step, color="grey", linewidth=0.5)
-    axis.set_xlabel("time, ns")
-    axis.set_ylabel("output, mV")
-    axis.set_title(title, fontsize=9)
-    axis.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, axis, ("time, ns", "output, mV"), title, path, {"loc": "upper right"})
 
 
 def phases(record, path, title, flo):
@@ -33,12 +37,8 @@ def phases(record, path, title, flo):
     keep = record["time"] > stop - 2 / flo
     for name in ("lo0", "lo90", "lo180", "lo270"):
         axis.plot((record["time"][keep] - stop) * 1e12, record[name][keep], label=name.upper())
-    axis.set_xlabel("time before the end of the record, ps")
-    axis.set_ylabel("switch gate, V")
-    axis.set_title(title, fontsize=9)
-    axis.legend(loc="upper right", fontsize=8, ncol=4)
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, axis, ("time before the end of the record, ps", "switch gate, V"), title, path,
+           {"loc": "upper right", "ncol": 4})
 
 
 def calibration(record, path, title):
@@ -46,12 +46,7 @@ def calibration(record, path, title):
     axis.plot(record["time"] * 1e6, record["outi"] * 1e3, label="I")
     axis.plot(record["time"] * 1e6, record["outq"] * 1e3, label="Q")
     axis.plot(record["time"] * 1e6, record["done"] * 10, color="grey", linewidth=0.8, label="DONE (scaled)")
-    axis.set_xlabel("time, us")
-    axis.set_ylabel("differential output, mV")
-    axis.set_title(title, fontsize=9)
-    axis.legend(loc="upper left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, axis, ("time, us", "differential output, mV"), title, path, {"loc": "upper left"})
 
 
 def main():
