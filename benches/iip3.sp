@@ -11,7 +11,7 @@ Cblock block rfin 100p
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(outip) v(outin) v(outqp) v(outqn)
-tran 100p 1200n 0 100p
+tran 100p 1100n 0 100p
 let rfin = v(rfin)
 let outi = v(outip) - v(outin)
 let outq = v(outqp) - v(outqn)
