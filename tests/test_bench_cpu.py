@@ -19,6 +19,7 @@ def test_sums_runs_of_each_bench(tmp_path):
     make_run(tmp_path / "cg" / "a", 1000, 1600)
     make_run(tmp_path / "cg" / "b", 1000, 1300)
     make_run(tmp_path / "power" / "a", 1000, 1060)
+    (tmp_path / "table.md").write_text("| row |\n")
     rows = bench_cpu.bench_table(str(tmp_path))
     assert rows == [("cg", 2, 15.0, 10.0), ("power", 1, 1.0, 1.0)]
 

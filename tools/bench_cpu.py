@@ -22,6 +22,8 @@ def bench_table(spec_folder):
     rows = []
     for bench in sorted(os.listdir(spec_folder)):
         path = os.path.join(spec_folder, bench)
+        if not os.path.isdir(path):
+            continue
         runs = [os.path.join(path, run) for run in sorted(os.listdir(path)) if os.path.isdir(os.path.join(path, run))]
         if not runs:
             continue
