@@ -23,7 +23,7 @@ CALCLK, RST_N ─[cal_sar]─ DAC_I, DAC_Q ─[cal_dac I, Q]─ bb_amp first-sta
 
 ## Results
 
-The figures below come from one `signoff run signoff/leemix.toml` of the first cut, on a clean
+The figures below come from one `signoff run signoff/leemix.toml` of the first cut (sources of commit 58704bb), on a clean
 clone, with every block simulated from its schematic (no layout exists yet). The noise figures are
 estimates from .noise, because ngspice has no periodic noise analysis. After that run the rx and iip3
 benches were shortened to save CPU: `signoff sim` of each at tt then gave 23.8 dB for the power-up
@@ -59,8 +59,10 @@ sequence (the shorter phase steps settle less) and 1.7 dBm for the out-of-band I
 | Mixer RF input impedance at 20 MHz offset, with the baseband amplifiers attached | at most 60 | 44.565 | ohm | tt_1v20_27C flo=928000000.0 | 44.565 | 44.565 | met on the schematic |
 | DSB noise figure at 10 kHz, the low edge of the channel, estimate from .noise | at most 8 | 10.836 | dB | ss_1v08_85C flo=928000000.0 | 6.4578 | 10.836 | missed on the schematic (stretch) |
 
-The run ends SIGNOFF OPEN once `signoff/pending` is applied: conversion gain and the common-mode start-up
-miss at ss_1v08_85C, where both baseband amplifiers lose their output common mode (doc/failures.md), and
+That run ended SIGNOFF FAIL, because `signoff/pending` was written from its result. Its eight failing
+rows are the eight rows now listed there, so a run of these sources should end SIGNOFF OPEN. That
+whole run was not repeated here after the list was written. Conversion gain and the
+common-mode start-up miss at ss_1v08_85C, where both baseband amplifiers lose their output common mode (doc/failures.md), and
 the model, the logic bench, the logic flow and the layouts are not built yet. The trimmed offsets are
 larger than the untrimmed ones in this first cut. The raw amplifier offset is already under the
 comparator's offset as seen at the output, so the search mostly moves the output to the comparator's

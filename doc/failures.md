@@ -1,10 +1,10 @@
 # Design failures
 
-Each failure met while building the first cut, with its cause and fix.
+Each failure met while building the first cut, with its cause and fix. Runs named one-off were made on the schematics during design and are not part of CI.
 
 ## LNA gm collapses at ss_1v08_m40C
-- Seen: the first simulation of the project, the operating point of a plain self-biased inverter
-  (180u/360u at 0.13u, Rf connected). At tt it drew 4.25 mA with gm 81.6 mS. At ss_1v08_m40C it
+- Seen: the first simulation of the project, a one-off operating point of a plain self-biased
+  inverter (180u/360u at 0.13u, Rf connected). At tt it drew 4.25 mA with gm 81.6 mS. At ss_1v08_m40C it
   drew 0.376 mA with gm 18.1 mS, 22% of tt, with both devices 20 mV above threshold.
 - Cause: the inverter's bias point is VDD minus two thresholds, which leaves almost nothing at
   1.08 V when the thresholds are highest. A PMOS current header would need Vgs,n + Vsg,p + Vds,header,
@@ -14,33 +14,35 @@ Each failure met while building the first cut, with its cause and fix.
   gm holds at 48.5 mS (70% of tt) at ss_1v08_m40C, with 0.2 V of PMOS headroom.
 
 ## bb_amp second stable state
-- Seen: at ss_1v08_m40C the amplifier settled with both outputs high and the input pair's tail starved.
+- Seen: in a one-off operating point of bb_amp at ss_1v08_m40C the amplifier settled with both
+  outputs high and the input pair's tail starved.
 - Cause: with the DAC's common-mode current and the first-stage loads all plain sinks, the
   first-stage load nodes could be pulled low enough to cut off the tail.
 - Fix: a 30 uA PMOS pull-up on each first-stage load node covers the DAC's 23 uA common-mode
   current. Forcing the bad state with a nodeset now recovers at all four corners.
 
 ## Comparator decided wrongly at tt
-- Seen: the StrongARM's outputs fed a NOR SR latch directly, and a 0.25 mV input was resolved the
-  wrong way after a decision of the other sign.
+- Seen: in a one-off transient of the comparator at tt, with the StrongARM's outputs feeding a NOR
+  SR latch directly, a 0.25 mV input was resolved the wrong way after a decision of the other sign.
 - Cause: the latch's input load on each StrongARM output depended on the previous decision.
 - Fix: matched inverters buffer both outputs into a NAND SR latch.
 
 ## Stability bench read a loop gain of -18 dB
-- Seen: the first stab run found no unity crossing for the differential loop and a CM margin of 313 degrees.
+- Seen: the first `signoff sim` of the stab bench at tt found no unity crossing for the differential loop and a CM margin of 313 degrees.
 - Cause: the bench returned the 600 ohm source resistors and the LNA load to the bias block's VCM
   ladder. The amplifier's inputs drew DC through R1 and pulled VCM to 0.12 V, so the amplifier
   sat far from its operating point.
 - Fix: the source network returns to a quiet 0.3 VDD source. Margins are now 65 and 56 degrees at tt.
 
 ## LNA output resistance read twice its value
-- Seen: the nf bench reported Rout = 146 ohm against 78 ohm from the LNA's own bench.
+- Seen: the first `signoff sim` of the nf bench at tt reported Rout = 146 ohm against 78 ohm
+  from a one-off AC run of the LNA.
 - Cause: the Thevenin resistance was taken from the magnitudes of the open and loaded gains, and
   was normalised to the RFIN voltage, which moves when the output is loaded.
 - Fix: the complex gains from the source EMF are used, with the source connected. Rout = 78 ohm.
 
 ## Whole-chain transients too slow for CI
-- Seen: a 20 ns slice of cg took 61 s at tt (about 3 s per simulated ns), which put a single
+- Seen: a one-off 20 ns slice of the cg deck took 61 s at tt (about 3 s per simulated ns), which put a single
   cg run near 40 minutes.
 - Cause: 400 PSP devices evaluated at every Newton iteration, 180 of them in the two DACs,
   whose 63 unit sinks were separate instances.
@@ -49,8 +51,8 @@ Each failure met while building the first cut, with its cause and fix.
   the trapezoidal method. See the CPU table in the README for the rate that this gives.
 
 ## LO90 and LO270 stuck low in the whole chain
-- Seen: in the first cg run the Q phases never pulsed and the gain read -41 dB. The same thing
-  happened in 3 of 30 mismatch samples of the phase bench.
+- Seen: in the first `signoff sim` of cg at tt the Q phases never pulsed and the gain read -41 dB.
+  The same thing happened in 3 of 30 mismatch samples of the first phase run.
 - Cause: the divider had no reset. A DC operating point of the static master-slave latch settles
   at its metastable point (master and master_bar both near 0.77 V), and with no noise in the
   transient it never resolves in some circuits.
@@ -58,7 +60,7 @@ Each failure met while building the first cut, with its cause and fix.
   start from HOLD begins in the same state. The benches hold HOLD high for the first 2 ns.
 
 ## Q offset kicked at release
-- Seen: in the first cal runs the Q output jumped by about 45 mV when DONE rose and was still
+- Seen: in the first `signoff sim` runs of cal at tt the Q output jumped by about 45 mV when DONE rose and was still
   5 to 8 mV off 200 ns later.
 - Cause: the bench started CLK2X 50 ns after DONE. With CLK2X stopped low and HOLD released, LO90
   was on alone, and the LNA switching on at DONE moved its drain by 0.5 V, which Cc coupled into
@@ -68,7 +70,7 @@ Each failure met while building the first cut, with its cause and fix.
   itself and is left for the next revision.
 
 ## Baseband common mode lost at ss_1v08_85C
-- Seen: in the cg run at ss_1v08_85C the gain was 7.5 dB. Both amplifiers sat with their outputs
+- Seen: in the signoff run of the first cut (commit 58704bb) cg gave 7.5 dB at ss_1v08_85C. Both amplifiers sat with their outputs
   near 0.18 V against VCM at 0.32 V.
 - Cause: at that corner the bias block gives 1.28 times its typical current to the amplifiers and
   1.35 times to the DACs. The first-stage balance then needs more correction than the
@@ -79,8 +81,8 @@ Each failure met while building the first cut, with its cause and fix.
   fixed loads from the same reference as the DAC.
 
 ## Whole-chain transients with the logic are twice as slow
-- Seen: the reception part of the cal bench takes 145 time points per ns, against 75 in cg,
-  with the same circuit and options.
+- Seen: in one-off runs of the cal deck cut to 1.7 us, the reception took 145 time points per ns,
+  against 75 in cg, with the same circuit and options.
 - Cause: found by elimination (removing one XSPICE instance at a time): any d_cosim instance in
   the circuit doubles the number of analog time points, even when its outputs are static.
 - Fix: none found in ngspice's options. The calibration part runs with a 1 ns step limit, which
