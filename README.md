@@ -109,7 +109,7 @@ every part not built yet, stands in `signoff/pending` with its reason and measur
 | benches/ | ngspice testbenches, one per bench of signoff/leemix.toml |
 | meas/ | Measurements that the benches run on ngspice's output, with tests in tests/ |
 | signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Datasheet and its plots (drawn by doc/plots.py), design review, design failures |
+| doc/ | Datasheet and its plots (drawn by doc/plots.py), design notes, design review, design failures |
 | tools/ | The schematic drawer and the CPU table of a signoff run |
 
 ## Benches and CPU
