@@ -20,7 +20,7 @@ above the LO. The cg bench checks this as the sideband ratio.
 
 | Block | Design |
 |---|---|
-| cal_dac | Six binary-weighted NMOS sinks of 1u/6u units, one multi-finger device per bit, each steered to OUTP when its bit is high. One extra unit always on OUTN centres code 32. A code step moves about 1.4 uA between the sides, 0.5 mV referred to the amplifier input. Raising the code lowers the amplifier's differential output. |
+| cal_dac | Six binary-weighted NMOS sinks of 1u/6u units, one multi-finger device per bit, each steered to OUTP when its bit is high. One extra unit always on OUTN centres code 32. A code step moves one 0.71 uA unit from one side to the other, 0.5 mV referred to the amplifier input. Raising the code lowers the amplifier's differential output. |
 | cal_mux | Transmission gates, 4u NMOS and 2u PMOS. SEL low passes I. |
 | comparator | StrongARM with a 32u/1u PMOS input pair, reset to VSS while CLK is low, and a NAND SR latch behind matched inverters. OUT is high when INP is above INN. |
 | cal_sar | A two-stage reset synchroniser, then twelve decisions, I from MSB to LSB and then Q. The trial code is applied on a rising CALCLK edge, CMP_CLK strobes in the low half, and the decision is taken on the next rising edge. DONE rises on the 15th edge and releases HOLD and the LNA. |
