@@ -62,11 +62,11 @@ sequence (the shorter phase steps settle less) and 1.7 dBm for the out-of-band I
 That run ended SIGNOFF FAIL, because `signoff/pending` was written from its result. Its eight failing
 rows are the eight rows now listed there, so a run of these sources should end SIGNOFF OPEN. That
 whole run was not repeated here after the list was written. Conversion gain and the
-common-mode start-up miss at ss_1v08_85C, where both baseband amplifiers lose their output common mode (doc/failures.md), and
+common-mode start-up miss at ss_1v08_85C, where both baseband amplifiers lose their output common mode (Design failures, "Baseband common mode lost at ss_1v08_85C"), and
 the model, the logic bench, the logic flow and the layouts are not built yet. The trimmed offsets are
 larger than the untrimmed ones in this first cut. The raw amplifier offset is already under the
 comparator's offset as seen at the output, so the search mostly moves the output to the comparator's
-threshold. The datasheet (doc/datasheet.md) has the main waveforms.
+threshold. The Leemix datasheet has the main waveforms.
 
 ## Running it
 

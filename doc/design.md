@@ -33,7 +33,7 @@ an NMOS sink reference (50 uA to the LNA, 20 uA to each amplifier) and a PMOS so
 (10 uA to each DAC). VCM is 0.3 VDD from ten equal rhigh units with 2 pF. Being constant-gm, the
 currents follow temperature: the bias block's own bench during design gave 0.61 times its tt
 current at ss_1v08_m40C and 1.27 times at ss_1v08_85C. The second of these is what pushes the
-amplifiers out of common-mode range at ss_1v08_85C (doc/failures.md).
+amplifiers out of common-mode range at ss_1v08_85C (Design failures, "Baseband common mode lost at ss_1v08_85C").
 
 ## Verification
 
