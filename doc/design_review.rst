@@ -80,7 +80,7 @@ Each case below names the bench, run or test that covers it, or the later part t
    * - 11
      - A self-biased inverter at ss_1v08_m40C may sit near subthreshold.
      - minor
-     - The LNA's PMOS is AC-coupled and its current mirrored from IB (see below).
+     - The LNA's PMOS is AC-coupled and its current mirrored from IB.
      - op of lna at ss_1v08_m40C, recorded in Design failures ("LNA gm collapses at ss_1v08_m40C")
    * - 12
      - A single-phase gain includes the DAC's code-32 offset, and the sideband sign was undefined.
