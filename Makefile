@@ -4,10 +4,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CORNER ?= tt_1v20_27C
 
+LAYOUTS := phase_gen mixer
+PYTHON_EXE ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOOPS := build/netlist/bb_amp_loop.spice build/netlist/lna_loop.spice
 
-.PHONY: all netlists rtl schematics check-schematics test check-meas signoff rx clean
+.PHONY: all netlists rtl gds schematics check-schematics test check-meas signoff rx clean
 
 all: netlists rtl
 
@@ -32,6 +36,14 @@ build/netlist/lna_loop.spice: build/netlist/lna.spice
 	sed -e 's/^\.subckt lna \(.*\)$$/.subckt lna_loop \1 D DF/' -e 's/^\.ends.*/.ends/' \
 	    -e 's/^XRF D /XRF DF /' $< > $@
 	grep -q '^XRF DF ' $@
+
+# LAYOUT
+# Each drawn cell is one KLayout script placing the PDK's PCells; the GDS stays in build/
+gds: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) $< $@
 
 rtl: build/rtl/cal_sar.vvp
 

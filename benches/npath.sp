@@ -8,7 +8,7 @@ Rclock clock_source clk2x 50
 Vmid dac_mid 0 {vdd}
 
 * DUT
-xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm bias
+xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
 xphase vdd 0 clk2x hold lo0 lo90 lo180 lo270 phase_gen
 xmixer 0 rf lo0 lo90 lo180 lo270 bb0 bb90 bb180 bb270 mixer
 xamp_i vdd 0 bb0 bb180 outip outin vcm ib_i trim_ip trim_in bb_amp

@@ -2,8 +2,8 @@
 .include benches/leemix.inc
 
 * RF SOURCE
-* Off until the LO starts at 1.601 us, then 0.5 mV at RFIN with phase steps at 1.801 and 2.001 us
-Bsource source 0 V = time < 1.601u ? 0 : 1m * cos(2*pi*flo*time + (time < 1.801u ? 0 : (time < 2.001u ? pi/2 : pi)))
+* Off until the LO starts at 1.601 us, then 0.5 mV at RFIN with phase steps 300 and 550 ns later, as in cg
+Bsource source 0 V = time < 1.601u ? 0 : 1m * cos(2*pi*flo*time + (time < 1.901u ? 0 : (time < 2.151u ? pi/2 : pi)))
 Rsource source block 50
 Cblock block rfin 100p
 
@@ -11,7 +11,7 @@ Cblock block rfin 100p
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(outip) v(outin) v(outqp) v(outqn) v(done)
-tran 1n 2.201u
+tran 1n 2.401u 0 4n
 let rfin = v(rfin)
 let outi = v(outip) - v(outin)
 let outq = v(outqp) - v(outqn)

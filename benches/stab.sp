@@ -4,7 +4,7 @@
 .param inject=1 sense=-1
 
 VDD vdd 0 {vdd}
-xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm bias
+xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
 
 * BASEBAND AMPLIFIER
 * Source as in reception: Zs from each input, Cbb across the pair and the per-node
@@ -40,7 +40,7 @@ Cblock_i block_i rfin_i 100p
 Rload_i out_i thevenin 155
 Vlna_meter df_i d_i dc 0
 Ilna_inject 0 df_i dc 0 ac 1
-xbias_lna vdd 0 0 0 ib_lna_x nc_i nc_q nc_dac_i nc_dac_q nc_vcm bias
+xbias_lna vdd 0 0 0 ib_lna_x nc_i nc_q nc_dac_i nc_dac_q nc_vcm vdd bias
 
 .control
 * DIFFERENTIAL LOOP

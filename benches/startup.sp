@@ -7,7 +7,7 @@
 Vramp ramp 0 pwl(0 0 10u {vdd})
 Vlna_supply ramp lna_vdd 0
 Vib ib_lna ib_lna_meter 0
-xbias ramp 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm bias
+xbias ramp 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm ramp bias
 xlna lna_vdd 0 rfin rf ramp ib_lna_meter lna
 Rsource 0 block 50
 Cblock block rfin 100p
@@ -25,7 +25,7 @@ Cload_qn outqn 0 1p
 Vsteady steady 0 {vdd}
 Vlna_nominal steady lna_vdd_nominal 0
 Vib_nominal ib_lna_nominal ib_lna_meter_nominal 0
-xbias_nominal steady 0 0 0 ib_lna_nominal ib_i_nominal ib_q_nominal ib_dac_i_nominal ib_dac_q_nominal vcm_nominal bias
+xbias_nominal steady 0 0 0 ib_lna_nominal ib_i_nominal ib_q_nominal ib_dac_i_nominal ib_dac_q_nominal vcm_nominal steady bias
 xlna_nominal lna_vdd_nominal 0 rfin_nominal rf_nominal steady ib_lna_meter_nominal lna
 Rsource_nominal 0 block_nominal 50
 Cblock_nominal block_nominal rfin_nominal 100p

@@ -61,38 +61,38 @@ C {sg13g2_pr/rppd.sym} 420 200 0 0 {name=RB w=0.5u l=11u model=rppd body=VSS spi
 C {lab_pin.sym} 420 170 0 0 {name=l29 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 420 230 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {7.6 x RLP} 460 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MLF1 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MLF1 l=4u w=45u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 170 0 0 {name=l31 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 820 200 0 1 {name=l32 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 860 230 0 0 {name=l33 sig_type=std_logic lab=SLP}
 C {lab_pin.sym} 860 200 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {fixed load 160 uA, degenerated for low noise and matching} 880 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 200 0 0 {name=RLP w=2u l=4.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {fixed load 122 uA, degenerated for low noise and matching} 880 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 200 0 0 {name=RLP w=2u l=6.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 170 0 0 {name=l35 sig_type=std_logic lab=SLP}
 C {lab_pin.sym} 1260 230 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {650 ohm, 0.1 V} 1300 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 200 0 0 {name=MLF2 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {930 ohm, 0.1 V} 1300 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 200 0 0 {name=MLF2 l=4u w=45u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 0 {name=l37 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 1660 200 0 1 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1700 230 0 0 {name=l39 sig_type=std_logic lab=SLN}
 C {lab_pin.sym} 1700 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {fixed load 160 uA} 1720 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=RLN w=2u l=4.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {fixed load 122 uA} 1720 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=RLN w=2u l=6.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 170 0 0 {name=l41 sig_type=std_logic lab=SLN}
 C {lab_pin.sym} 2100 230 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {650 ohm} 2140 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MU1 l=4u w=120u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {930 ohm} 2140 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MU1 l=4u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l43 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} -20 400 0 1 {name=l44 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 370 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 400 0 0 {name=l46 sig_type=std_logic lab=VDD}
-T {30 uA pull-up, long for low flicker, covers the DAC common-mode 25 uA so the CM loop cannot latch with the tail starved} 40 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 400 0 0 {name=MU2 l=4u w=120u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 uA pull-up, long for low flicker, covers the DAC common-mode 6 uA so the CM loop cannot latch with the tail starved} 40 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 400 0 0 {name=MU2 l=4u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 430 0 0 {name=l47 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 400 400 0 1 {name=l48 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 440 370 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 400 0 0 {name=l50 sig_type=std_logic lab=VDD}
-T {30 uA pull-up} 460 445 0 0 0.2 0.2 {}
+T {10 uA pull-up} 460 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MN1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 370 0 0 {name=l51 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 820 400 0 1 {name=l52 sig_type=std_logic lab=TRIMP}
@@ -117,18 +117,18 @@ C {lab_pin.sym} 2080 400 0 1 {name=l64 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2120 370 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 400 0 0 {name=l66 sig_type=std_logic lab=VDD}
 T {second-stage load 215 uA} 2140 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MLC1 l=4u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MLC1 l=2u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l67 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} -20 600 0 1 {name=l68 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 20 630 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {CMFB-controlled load 35 uA, with MLF1 and the DAC common-mode 25 uA it takes the half tail and MU1} 40 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=MLC2 l=4u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB-controlled load 80 uA, a third of the branch, so the loop can absorb the spread of the bias currents over corners} 40 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=MLC2 l=2u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 570 0 0 {name=l71 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 400 600 0 1 {name=l72 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 440 630 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 600 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {CMFB-controlled load 35 uA, a small share keeps the CM loop crossover low} 460 645 0 0 0.2 0.2 {}
+T {CMFB-controlled load 80 uA} 460 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 600 0 0 {name=RZ1 w=2u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 570 0 0 {name=l75 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 840 630 0 0 {name=l76 sig_type=std_logic lab=ZP}
@@ -177,39 +177,39 @@ C {sg13g2_pr/rppd.sym} 420 1000 0 0 {name=RSN w=0.5u l=38u model=rppd body=VSS s
 C {lab_pin.sym} 420 970 0 0 {name=l97 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 420 1030 0 0 {name=l98 sig_type=std_logic lab=CMS}
 T {CM sense 20 kohm} 460 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1000 0 0 {name=CSP model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1000 0 0 {name=CSP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 970 0 0 {name=l99 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 840 1030 0 0 {name=l100 sig_type=std_logic lab=CMS}
 T {CM sense feedforward, cancels the sense pole} 880 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1000 0 0 {name=CSN model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1000 0 0 {name=CSN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 970 0 0 {name=l101 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1260 1030 0 0 {name=l102 sig_type=std_logic lab=CMS}
 T {CM sense feedforward} 1300 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1000 0 0 {name=MCT l=1u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1000 0 0 {name=MCT l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1030 0 0 {name=l103 sig_type=std_logic lab=CTAIL}
 C {lab_pin.sym} 1660 1000 0 1 {name=l104 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1700 970 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 1000 0 0 {name=l106 sig_type=std_logic lab=VDD}
-T {CMFB tail 70 uA} 1720 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MC1 l=1u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CMFB tail 160 uA, twice the controlled load, so its range is 0 to 160 uA} 1720 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MC1 l=1u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1030 0 0 {name=l107 sig_type=std_logic lab=CMD}
 C {lab_pin.sym} 2080 1000 0 1 {name=l108 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2120 970 0 0 {name=l109 sig_type=std_logic lab=CTAIL}
 C {lab_pin.sym} 2120 1000 0 0 {name=l110 sig_type=std_logic lab=CTAIL}
 T {CMFB pair, reference side} 2140 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MC2 l=1u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MC2 l=1u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l111 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} -20 1200 0 1 {name=l112 sig_type=std_logic lab=CMS}
 C {lab_pin.sym} 20 1170 0 0 {name=l113 sig_type=std_logic lab=CTAIL}
 C {lab_pin.sym} 20 1200 0 0 {name=l114 sig_type=std_logic lab=CTAIL}
 T {CMFB pair, sense side} 40 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=MD1 l=4u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=MD1 l=2u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1170 0 0 {name=l115 sig_type=std_logic lab=CMD}
 C {lab_pin.sym} 400 1200 0 1 {name=l116 sig_type=std_logic lab=CMD}
 C {lab_pin.sym} 440 1230 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 1200 0 0 {name=l118 sig_type=std_logic lab=VSS}
 T {CMFB dump diode, a copy of MD2} 460 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1200 0 0 {name=MD2 l=4u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1200 0 0 {name=MD2 l=2u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1170 0 0 {name=l119 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 820 1200 0 1 {name=l120 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 860 1230 0 0 {name=l121 sig_type=std_logic lab=VSS}

@@ -14,6 +14,7 @@ C {opin.sym} -200 240 0 0 {name=p6 lab=IB_Q}
 C {opin.sym} -200 280 0 0 {name=p7 lab=IB_DAC_I}
 C {opin.sym} -200 320 0 0 {name=p8 lab=IB_DAC_Q}
 C {opin.sym} -200 360 0 0 {name=p9 lab=VCM}
+C {opin.sym} -200 400 0 0 {name=p10 lab=IB_CMP}
 T {Constant-gm reference (beta multiplier, K = 4) with start-up, a trimmed master mirror and the VCM ladder.} 0 -210 0 0 0.3 0.3 {}
 T {BIAS[1:0]: 00 nominal, 01 +13%, 10 -13%, 11 nominal. The core current is not trimmed, only the master mirror.} 0 -180 0 0 0.3 0.3 {}
 T {Drawn by tools/mksch.py from cells/devices/bias.txt. Edit the list and redraw.} 0 -150 0 0 0.3 0.3 {}
@@ -129,62 +130,68 @@ C {lab_pin.sym} -20 600 0 1 {name=l72 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 20 630 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {2 x MN0, 20 uA} 40 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=MNP l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 570 0 0 {name=l75 sig_type=std_logic lab=VQ}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=MNC l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 570 0 0 {name=l75 sig_type=std_logic lab=IB_CMP}
 C {lab_pin.sym} 400 600 0 1 {name=l76 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 440 630 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 600 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {1 x MN0, feeds the source reference} 460 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=MP0 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 630 0 0 {name=l79 sig_type=std_logic lab=VQ}
-C {lab_pin.sym} 820 600 0 1 {name=l80 sig_type=std_logic lab=VQ}
-C {lab_pin.sym} 860 570 0 0 {name=l81 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 600 0 0 {name=l82 sig_type=std_logic lab=VDD}
-T {source reference, 10 uA} 880 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 600 0 0 {name=MPI l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 630 0 0 {name=l83 sig_type=std_logic lab=IB_DAC_I}
+T {1 x MN0, 10 uA to the comparator preamp} 460 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 600 0 0 {name=MNP l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 570 0 0 {name=l79 sig_type=std_logic lab=VQ}
+C {lab_pin.sym} 820 600 0 1 {name=l80 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 860 630 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 600 0 0 {name=l82 sig_type=std_logic lab=VSS}
+T {1 x MN0, feeds the source reference} 880 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 600 0 0 {name=MP0 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 630 0 0 {name=l83 sig_type=std_logic lab=VQ}
 C {lab_pin.sym} 1240 600 0 1 {name=l84 sig_type=std_logic lab=VQ}
 C {lab_pin.sym} 1280 570 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 600 0 0 {name=l86 sig_type=std_logic lab=VDD}
-T {1 x MP0, 10 uA} 1300 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 600 0 0 {name=MPQ l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 630 0 0 {name=l87 sig_type=std_logic lab=IB_DAC_Q}
+T {source reference, 10 uA} 1300 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 600 0 0 {name=MPI l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 630 0 0 {name=l87 sig_type=std_logic lab=IB_DAC_I}
 C {lab_pin.sym} 1660 600 0 1 {name=l88 sig_type=std_logic lab=VQ}
 C {lab_pin.sym} 1700 570 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 600 0 0 {name=l90 sig_type=std_logic lab=VDD}
 T {1 x MP0, 10 uA} 1720 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2100 600 0 0 {name=R1 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 570 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2100 630 0 0 {name=l92 sig_type=std_logic lab=VC1}
-T {VCM ladder, ten equal units, 7 above VCM and 3 below} 2140 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R2 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l93 sig_type=std_logic lab=VC1}
-C {lab_pin.sym} 0 830 0 0 {name=l94 sig_type=std_logic lab=VC2}
-C {sg13g2_pr/rhigh.sym} 420 800 0 0 {name=R3 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 770 0 0 {name=l95 sig_type=std_logic lab=VC2}
-C {lab_pin.sym} 420 830 0 0 {name=l96 sig_type=std_logic lab=VC3}
-C {sg13g2_pr/rhigh.sym} 840 800 0 0 {name=R4 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 770 0 0 {name=l97 sig_type=std_logic lab=VC3}
-C {lab_pin.sym} 840 830 0 0 {name=l98 sig_type=std_logic lab=VC4}
-C {sg13g2_pr/rhigh.sym} 1260 800 0 0 {name=R5 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 770 0 0 {name=l99 sig_type=std_logic lab=VC4}
-C {lab_pin.sym} 1260 830 0 0 {name=l100 sig_type=std_logic lab=VC5}
-C {sg13g2_pr/rhigh.sym} 1680 800 0 0 {name=R6 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1680 770 0 0 {name=l101 sig_type=std_logic lab=VC5}
-C {lab_pin.sym} 1680 830 0 0 {name=l102 sig_type=std_logic lab=VC6}
-C {sg13g2_pr/rhigh.sym} 2100 800 0 0 {name=R7 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 770 0 0 {name=l103 sig_type=std_logic lab=VC6}
-C {lab_pin.sym} 2100 830 0 0 {name=l104 sig_type=std_logic lab=VCM}
-C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=R8 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 970 0 0 {name=l105 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 0 1030 0 0 {name=l106 sig_type=std_logic lab=VC8}
-C {sg13g2_pr/rhigh.sym} 420 1000 0 0 {name=R9 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 970 0 0 {name=l107 sig_type=std_logic lab=VC8}
-C {lab_pin.sym} 420 1030 0 0 {name=l108 sig_type=std_logic lab=VC9}
-C {sg13g2_pr/rhigh.sym} 840 1000 0 0 {name=R10 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 970 0 0 {name=l109 sig_type=std_logic lab=VC9}
-C {lab_pin.sym} 840 1030 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1260 1000 0 0 {name=CV model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 970 0 0 {name=l111 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1260 1030 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {2 pF, VCM pole near 5 MHz} 1300 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MPQ l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 630 0 0 {name=l91 sig_type=std_logic lab=IB_DAC_Q}
+C {lab_pin.sym} 2080 600 0 1 {name=l92 sig_type=std_logic lab=VQ}
+C {lab_pin.sym} 2120 570 0 0 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 600 0 0 {name=l94 sig_type=std_logic lab=VDD}
+T {1 x MP0, 10 uA} 2140 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R1 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 830 0 0 {name=l96 sig_type=std_logic lab=VC1}
+T {VCM ladder, ten equal units, 7 above VCM and 3 below} 40 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 420 800 0 0 {name=R2 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 770 0 0 {name=l97 sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 420 830 0 0 {name=l98 sig_type=std_logic lab=VC2}
+C {sg13g2_pr/rhigh.sym} 840 800 0 0 {name=R3 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 770 0 0 {name=l99 sig_type=std_logic lab=VC2}
+C {lab_pin.sym} 840 830 0 0 {name=l100 sig_type=std_logic lab=VC3}
+C {sg13g2_pr/rhigh.sym} 1260 800 0 0 {name=R4 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 770 0 0 {name=l101 sig_type=std_logic lab=VC3}
+C {lab_pin.sym} 1260 830 0 0 {name=l102 sig_type=std_logic lab=VC4}
+C {sg13g2_pr/rhigh.sym} 1680 800 0 0 {name=R5 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 770 0 0 {name=l103 sig_type=std_logic lab=VC4}
+C {lab_pin.sym} 1680 830 0 0 {name=l104 sig_type=std_logic lab=VC5}
+C {sg13g2_pr/rhigh.sym} 2100 800 0 0 {name=R6 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 770 0 0 {name=l105 sig_type=std_logic lab=VC5}
+C {lab_pin.sym} 2100 830 0 0 {name=l106 sig_type=std_logic lab=VC6}
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=R7 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 970 0 0 {name=l107 sig_type=std_logic lab=VC6}
+C {lab_pin.sym} 0 1030 0 0 {name=l108 sig_type=std_logic lab=VCM}
+C {sg13g2_pr/rhigh.sym} 420 1000 0 0 {name=R8 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 970 0 0 {name=l109 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 420 1030 0 0 {name=l110 sig_type=std_logic lab=VC8}
+C {sg13g2_pr/rhigh.sym} 840 1000 0 0 {name=R9 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 970 0 0 {name=l111 sig_type=std_logic lab=VC8}
+C {lab_pin.sym} 840 1030 0 0 {name=l112 sig_type=std_logic lab=VC9}
+C {sg13g2_pr/rhigh.sym} 1260 1000 0 0 {name=R10 w=1u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 970 0 0 {name=l113 sig_type=std_logic lab=VC9}
+C {lab_pin.sym} 1260 1030 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1680 1000 0 0 {name=CV model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 970 0 0 {name=l115 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1680 1030 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {2 pF, VCM pole near 5 MHz} 1720 1045 0 0 0.2 0.2 {}

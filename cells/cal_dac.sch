@@ -16,12 +16,12 @@ C {opin.sym} -200 320 0 0 {name=p8 lab=OUTP}
 C {opin.sym} -200 360 0 0 {name=p9 lab=OUTN}
 C {iopin.sym} -200 400 0 0 {name=p10 lab=IB}
 T {Drawn by tools/mksch.py from cells/devices/cal_dac.txt. Edit the list and redraw.} 0 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MREF l=6u w=14u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MREF l=6u w=56u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {14 units for 10 uA, so a unit sinks 0.71 uA} 40 45 0 0 0.2 0.2 {}
+T {56 units for 10 uA, so a unit sinks 0.18 uA, a step of 0.125 mV at the amplifier input} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MU0 l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=IB}

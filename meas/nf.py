@@ -54,7 +54,7 @@ def channel_factors(lna_factor, source_density, frequencies, output_density, gai
 
 RF_DECK = """
 VDD vdd 0 {vdd}
-xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm bias
+xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
 Vsrc src 0 dc 0 ac 1
 Rsrc src blk 50 noisy=0
 Cblock blk rfin 100p
@@ -84,7 +84,7 @@ print output_density
 
 OPEN_DECK = """
 VDD vdd 0 {vdd}
-xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm bias
+xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
 Vsrc src 0 dc 0 ac 1
 Rsrc src blk 50
 Cblock blk rfin 100p
@@ -116,7 +116,7 @@ print rsw_ohm
 
 BASEBAND_DECK = """
 VDD vdd 0 {vdd}
-xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm bias
+xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
 Vcm cmx 0 {0.3*vdd}
 Vthp tp cmx dc 0 ac 0.5
 Vthn cmx tn dc 0 ac 0.5

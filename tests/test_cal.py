@@ -2,60 +2,113 @@ import numpy as np
 import pytest
 
 from meas import cal
-from records import write
 
 VDD = 1.2
 FLO = 928e6
 
 
-def sequence(done_edge=15, untrimmed=(0.012, -0.007), trimmed=(0.0008, -0.0004), end=1.9e-6):
+def search(done_edge=15, untrimmed=(0.012, -0.007), code_i=29, code_q=35, end=None):
     """Reset released at 120 ns, CALCLK rising at 200 ns and every 100 ns after, DONE on the given edge."""
+    done_time = 100e-9 + done_edge * 100e-9 + 1e-9
+    end = done_time + 20e-9 if end is None else end
     time = np.arange(0, end + 0.5e-9, 1e-9)
-    rst = np.where(time > 120e-9, VDD, 0.0)
+    record = {"time": time}
+    record["rst"] = np.where(time > 120e-9, VDD, 0.0)
     calclk = np.where(np.mod(time - 100e-9, 100e-9) < 50e-9, VDD, 0.0)
     calclk[time < 100e-9] = 0.0
-    done_time = 100e-9 + done_edge * 100e-9 + 1e-9
-    done = np.where(time > done_time, VDD, 0.0)
-    outi = np.where(time < done_time, untrimmed[0], trimmed[0])
-    outq = np.where(time < done_time, untrimmed[1], trimmed[1])
-    return {"time": time, "rst": rst, "calclk": calclk, "done": done, "outi": outi, "outq": outq}
+    record["calclk"] = calclk
+    record["done"] = np.where(time > done_time, VDD, 0.0)
+    record["outi"] = np.where(time < 1e-6, untrimmed[0], 0.0)
+    record["outq"] = np.where(time < 1e-6, untrimmed[1], 0.0)
+    for channel, code in (("i", code_i), ("q", code_q)):
+        for bit in range(6):
+            level = VDD if (code >> bit) & 1 else 0.0
+            record[f"{channel}{bit}"] = np.where(time > done_time, level, VDD if bit == 5 else 0.0)
+    return record
 
 
-def test_fifteen_clocks_and_offsets():
-    clocks, untrimmed_i, untrimmed_q, offset_i, offset_q = cal.calibration_figures(sequence(), VDD, FLO, 100e-9)
+def reception(held=(0.002, -0.001), settled=(0.0012, -0.0006), ripple=0.003, stop=102e-9):
+    time = np.arange(0, stop + 1e-12, 5e-12)
+    lo = ripple * np.sin(2 * np.pi * FLO * time)
+    released = time > cal.RELEASE
+    outi = np.where(released, settled[0] + lo, held[0])
+    outq = np.where(released, settled[1] - lo, held[1])
+    return {"time": time, "outi": outi, "outq": outq}
+
+
+def test_fifteen_clocks_untrimmed_and_codes():
+    clocks, untrimmed_i, untrimmed_q, code_i, code_q = cal.search_figures(search(), VDD)
     assert clocks == 15
     assert untrimmed_i == pytest.approx(0.012)
     assert untrimmed_q == pytest.approx(-0.007)
-    assert offset_i == pytest.approx(0.0008)
-    assert offset_q == pytest.approx(-0.0004)
+    assert (code_i, code_q) == (29, 35)
+
+
+def test_codes_read_msb_first():
+    assert cal.code_from_bits([VDD, 0, 0, 0, 0, VDD], VDD) == 33
+    assert cal.code_from_bits([0, 0, 0, 0, 0, VDD], VDD) == 1
+    assert cal.code_from_bits([VDD, 0, 0, 0, 0, 0], VDD) == 32
 
 
 def test_late_done_counts_more_clocks():
-    clocks = cal.calibration_figures(sequence(done_edge=17, end=2.1e-6), VDD, FLO, 100e-9)[0]
-    assert clocks == 17
+    assert cal.search_figures(search(done_edge=17), VDD)[0] == 17
 
 
 def test_done_that_never_rises_fails():
-    record = sequence()
+    record = search()
     record["done"] = np.zeros_like(record["done"])
     with pytest.raises(cal.MeasurementError):
-        cal.calibration_figures(record, VDD, FLO, 100e-9)
+        cal.search_figures(record, VDD)
 
 
-def test_command_fails_on_missing_column(tmp_path, monkeypatch):
-    record = sequence()
-    del record["outq"]
-    write(tmp_path / "cal.dat", record)
+def test_bit_between_levels_fails():
+    record = search()
+    record["i3"][-1] = 0.5 * VDD
+    with pytest.raises(cal.MeasurementError):
+        cal.search_figures(record, VDD)
+
+
+def test_record_ending_at_done_fails():
+    with pytest.raises(cal.MeasurementError):
+        cal.search_figures(search(end=100e-9 + 15 * 100e-9 + 1.5e-9), VDD)
+
+
+def test_held_and_reception_outputs():
+    record = reception()
+    held_i, held_q = cal.held_output(record, 0.5e-9, 1.8e-9)
+    assert (held_i, held_q) == (pytest.approx(0.002), pytest.approx(-0.001))
+    offset_i, offset_q = cal.reception_output(record, FLO, 50e-9)
+    assert offset_i == pytest.approx(0.0012, abs=2e-6)
+    assert offset_q == pytest.approx(-0.0006, abs=2e-6)
+
+
+def test_reception_average_before_release_fails():
+    with pytest.raises(cal.MeasurementError):
+        cal.reception_output(reception(stop=40e-9), FLO, 50e-9)
+
+
+def test_larger_keeps_sign_in_both_orders():
+    assert cal.larger(3.0, -5.0) == -5.0
+    assert cal.larger(-5.0, 3.0) == -5.0
+    assert cal.larger(0.2, -0.1) == 0.2
+    assert cal.larger(-0.1, 0.2) == 0.2
+
+
+def test_reception_deck_fills_codes_and_times():
+    deck = cal.reception_deck(29, 35, 1, 1, FLO, 102e-9, "cal_reception.dat")
+    assert deck.startswith(".param code_i=29 code_q=35 select_q=1 release=1 flo=928000000\n")
+    assert "tran 100p 1.02e-07 0 100p" in deck
+    assert "wrdata cal_reception.dat outi outq" in deck
+    assert "@" not in deck
+
+
+def test_command_fails_without_signoff_header(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert cal.main(["cal.dat", "--flo", str(FLO)]) == 1
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert cal.main(["--flo", str(FLO)]) == 1
 
 
-def test_command_prints_figures(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "cal.dat", sequence())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert cal.main(["cal.dat", "--flo", str(FLO)]) == 0
-    out = capsys.readouterr().out
-    assert "clocks = 15" in out
-    assert "offset_i_mv = 0.8" in out
+def test_command_fails_without_vdd(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert cal.main(["--flo", str(FLO)]) == 1
