@@ -11,7 +11,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOOPS := build/netlist/bb_amp_loop.spice build/netlist/lna_loop.spice
 
-.PHONY: all netlists rtl gds schematics check-schematics test check-meas signoff rx clean
+.PHONY: all netlists rtl gds schematics check-schematics test check-meas signoff rx crossings clean
 
 all: netlists rtl
 
@@ -72,6 +72,16 @@ test: all check-schematics check-meas signoff
 
 rx: all
 	signoff sim signoff/leemix.toml rx --corner $(CORNER)
+
+# Each block's short benches at the crossings of process, supply, temperature and passives
+# that the locked corners leave out, once, outside CI. The note names the commit it ran.
+crossings: all
+	@mkdir -p build/crossings
+	$(PYTHON) tools/crossings.py config build/crossings/crossings_all.toml > build/crossings/benches.txt
+	signoff sim build/crossings/crossings_all.toml $$(cat build/crossings/benches.txt) --samples 0 -j $$(nproc) \
+	    --out build/crossings/run | tee build/crossings/run.log
+	$(PYTHON) tools/crossings.py report build/crossings/run/spec/values.csv doc/crossings.md \
+	    --run "From \`make crossings\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)."
 
 clean:
 	rm -rf build spec
