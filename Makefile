@@ -11,9 +11,9 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOOPS := build/netlist/bb_amp_loop.spice build/netlist/lna_loop.spice
 
-.PHONY: all netlists rtl gds schematics check-schematics test check-meas signoff rx crossings clean
+.PHONY: all netlists rtl gds layout-images schematics check-schematics test check-meas signoff rx crossings trim-compare clean
 
-all: netlists rtl
+all: netlists rtl gds
 
 netlists: $(NETLISTS) $(LOOPS)
 
@@ -41,9 +41,16 @@ build/netlist/lna_loop.spice: build/netlist/lna.spice
 # Each drawn cell is one KLayout script placing the PDK's PCells; the GDS stays in build/
 gds: $(LAYOUTS:%=build/gds/%.gds)
 
+# The phase_gen script reads its sizes and nets from the device list
+build/gds/phase_gen.gds: cells/devices/phase_gen.txt
+
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) $< $@
+
+# Pictures of the drawn cells for the datasheet, committed
+layout-images: gds
+	for cell in $(LAYOUTS); do KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) tools/layout_png.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 rtl: build/rtl/cal_sar.vvp
 
@@ -82,6 +89,21 @@ crossings: all
 	    --out build/crossings/run | tee build/crossings/run.log
 	$(PYTHON) tools/crossings.py report build/crossings/run/spec/values.csv doc/crossings.md \
 	    --run "From \`make crossings\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)."
+
+# The cal bench with a second reception at code 32, so that trimmed and untrimmed offsets are
+# compared in one state, held and in reception, at tt and ss_1v08_85C. Outside CI: it doubles the bench.
+trim-compare: all
+	@mkdir -p build/trim_compare
+	sed 's/^command = "python3 -m meas.cal --flo 928e6"$$/command = "python3 -m meas.cal --flo 928e6 --mid-reception"/' \
+	    signoff/leemix.toml > build/trim_compare/leemix.toml
+	grep -q -- '--mid-reception' build/trim_compare/leemix.toml
+	signoff sim build/trim_compare/leemix.toml cal --corner tt_1v20_27C,ss_1v08_85C -j $$(nproc) \
+	    --out build/trim_compare/run | tee build/trim_compare/run.log
+	{ printf '# Offset before and after trim\n\nThis note is written by `make trim-compare` (tools/cal_compare.py); edit those, not the note.\n\n'; \
+	  printf 'From the cal bench with a second reception at code 32, commit %s, %s. Cells with a layout key in signoff/leemix.toml are simulated from their extracted layout, the others from their schematics. Each figure is the end of mean +/- 3 sigma farther from zero, over the samples of the corner.\n\n' \
+	      "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas || echo ' with uncommitted changes')" "$$(date -u +%Y-%m-%d)"; \
+	  $(PYTHON) tools/cal_compare.py build/trim_compare/run; } > build/trim_compare/offset_trim.md
+	mv build/trim_compare/offset_trim.md doc/offset_trim.md
 
 clean:
 	rm -rf build spec

@@ -89,7 +89,7 @@ save v(hold_fall_after) v(lo0_fall_after) v(lo90_fall_after) v(lo180_fall_after)
 save v(hold_fall_before) v(lo0_fall_before) v(lo90_fall_before) v(lo180_fall_before) v(lo270_fall_before)
 save v(hold_fall_late60) v(lo0_fall_late60) v(lo90_fall_late60) v(lo180_fall_late60) v(lo270_fall_late60)
 save v(hold_fall_late90) v(lo0_fall_late90) v(lo90_fall_late90) v(lo180_fall_late90) v(lo270_fall_late90)
-tran 1p 10n 0 2p
+tran 1p 10n 0 4p
 let clk2x = v(clock_source)
 let hold_rise_after = v(hold_rise_after)
 let lo0_rise_after = v(lo0_rise_after)

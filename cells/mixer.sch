@@ -73,35 +73,3 @@ C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CS270 model=cap_cmim w=30u l=30u m
 C {lab_pin.sym} 2100 170 0 0 {name=l31 sig_type=std_logic lab=BB270}
 C {lab_pin.sym} 2100 230 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {20 pF return path while BB90 switch is open} 2140 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l33 sig_type=std_logic lab=LO0}
-C {lab_pin.sym} 0 430 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {gate stub} 40 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 400 0 0 {name=CW90 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 420 370 0 0 {name=l35 sig_type=std_logic lab=LO90}
-C {lab_pin.sym} 420 430 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {gate stub} 460 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 400 0 0 {name=CW180 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 370 0 0 {name=l37 sig_type=std_logic lab=LO180}
-C {lab_pin.sym} 840 430 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {gate stub} 880 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 400 0 0 {name=CW270 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 370 0 0 {name=l39 sig_type=std_logic lab=LO270}
-C {lab_pin.sym} 1260 430 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {gate stub} 1300 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 400 0 0 {name=CB0 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1680 370 0 0 {name=l41 sig_type=std_logic lab=BB0}
-C {lab_pin.sym} 1680 430 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {BB route to amplifier} 1720 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 400 0 0 {name=CB90 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2100 370 0 0 {name=l43 sig_type=std_logic lab=BB90}
-C {lab_pin.sym} 2100 430 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {BB route to amplifier} 2140 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CB180 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l45 sig_type=std_logic lab=BB180}
-C {lab_pin.sym} 0 630 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {BB route to amplifier} 40 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 600 0 0 {name=CB270 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l47 sig_type=std_logic lab=BB270}
-C {lab_pin.sym} 420 630 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {BB route to amplifier} 460 645 0 0 0.2 0.2 {}

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice before design work, by reading and hand calculation only.
 The first review's cases were fixed in the plan before the first cut. The second review's
-cases were checked against the first cut by the shortest simulation that shows them.
+cases were checked against the first cut by the shortest simulation that shows them. The first
+cut was then reviewed with simulations at corners and crossings (rows C1 to C4), and the plan
+for the corners, the drawn core, the model and the logic was read once more (rows R3.1 to R3.6).
 Each case below names the bench, run or test that covers it, or the later part that brings it.
 
 .. list-table::
@@ -23,7 +25,7 @@ Each case below names the bench, run or test that covers it, or the later part t
      - serious
      - HOLD forces all four phases high. The DAC current goes into the first stage's load,
        so the trim acts on the input-referred offset. The offset is read in reception,
-       200 ns after DONE, with the LO running and the LNA on.
+       50 to 100 ns after release, with the LO running and the LNA on.
      - cal at every corner, 16 samples (offset_i, offset_q read in reception)
    * - 2
      - A complement made by one inverter is 17 to 31 ps late, 5.6 to 10 degrees at 928 MHz.
@@ -70,7 +72,7 @@ Each case below names the bench, run or test that covers it, or the later part t
        would not be caught.
      - serious
      - The layout fault straps one switch finger's gate to the neighbouring LO wire, which LVS catches.
-     - Not built yet: comes with the layout
+     - Fault mixer_gate_strap in signoff/mixer.toml, caught by lvs
    * - 10
      - The noise expression was a factor of 4 low, and a source at the circuit temperature reads
        0.7 dB low at 85 C.

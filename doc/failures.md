@@ -87,3 +87,47 @@ Each failure met while building the first cut, with its cause and fix. Runs name
   the circuit doubles the number of analog time points, even when its outputs are static.
 - Fix: none found in ngspice's options. The calibration part runs with a 1 ns step limit, which
   took it from 16,600 to 2,900 time points, and the cost of the 200 ns of reception is accepted.
+
+## Baseband common mode lost when hot, fixed
+- Seen: the first cut's cg gave 7.5 dB at ss_1v08_85C with both amplifiers' outputs near 0.18 V.
+  One-off operating points of bias, one bb_amp and its DAC (schematic) showed the CMFB-controlled
+  loads at 75 of the CMFB tail's 92 uA there, so the loop had run out of range. At ff 1.08 V 85 C with
+  low resistors the pair carried 1.4 times its typical current.
+- Cause: the controlled loads took 16% of the first-stage branch. The rest was fixed loads that follow
+  the tail through a degenerated replica, PMOS pull-ups and the DAC's common-mode current, which come
+  from three different mirrors. Their ratios to the tail moved by more than the controlled share
+  over temperature and process.
+- Fix: the controlled loads now carry 80 uA, a third of the branch, with a CMFB tail of 160 uA that
+  comes from the same IB as the input tail, so the loop can move each load from 0 to 160 uA. The
+  fixed loads shrink to 122 uA and the pull-ups to 10 uA. A first attempt degenerated the controlled
+  loads and their diode with 1 kohm, which raised the CMFB diode node to 0.63 V and left the CMFB
+  pair without headroom at ff 1.08 V 85 C (138 mV of common-mode error), so the degeneration went
+  and the pair widened to 100u/1u. The common-mode loop's phase margin fell to 42 degrees with the
+  larger gain, and came back to 56 degrees or more with shorter CMFB mirror devices (2u) and 0.9 pF
+  of sense feed-forward.
+
+## Comparator offset larger than the offset it trims
+- Seen: in the first 16-sample run of the split cal bench at tt (schematic), the trimmed output with
+  the LO held had a sigma of 2.6 mV (I) and 3.3 mV (Q) against 2.0 and 1.4 mV at code 32. Q in sample
+  1 went from 0.3 mV at code 32 to 6.3 mV at code 29.
+- Cause: a one-off slow-ramp run of the comparator behind cal_mux, 8 and 16 mismatch samples, put the
+  threshold's sigma at about 4 mV at the amplifier output. Runs with mismatch on one device group at
+  a time showed the mux's transmission gates (kickback through mismatched on-resistance) as the
+  largest part, then the StrongARM's input pair and PMOS latch at about 1.2 and 1.4 mV each. Doubling
+  every StrongARM device's area did not help.
+- Fix: a PMOS preamplifier (160u/1u pair, 29 kohm rppd loads, gain near 9) ahead of the StrongARM,
+  biased with 10 uA from a new bias output. It isolates the mux from the kickback and divides the
+  StrongARM's offset by its gain. The same one-off run gives a sigma near 0.5 mV through either mux
+  path. The DAC step went to a quarter (0.125 mV at the amplifier input) to match the measured raw
+  offset, which also brings the DAC's common-mode current to 2.4% of the first-stage branch.
+
+## Divider locks when HOLD falls just after a CLK2X falling edge
+- Seen: a one-off sweep of the HOLD release over a CLK2X period, with the clock running (schematic),
+  locked the divider for releases about 50 to 70 ps after a falling edge at tt, and about 70 to 110 ps at
+  ss_1v08_m40C. LO0 and LO180 stopped and LO90 and LO270 pulsed together for good.
+- Cause: HOLD releases the slave's reset at once, but slave_bar's reset comes through a small
+  inverter (hold_b) about 120 ps later. When clk falls in between, the slave closes with slave and
+  slave_bar both high, and the two rails form one non-inverting ring with that state as a fixed point.
+- Fix: each complement rail is an inverter of its true node, so the rails can never agree after a
+  release, and the reset no longer needs hold_b. The hold bench has two cases in that window
+  (60 and 90 ps after a falling edge), which fail on the old divider.
