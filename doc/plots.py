@@ -41,11 +41,15 @@ def phases(record, path, title, flo):
            {"loc": "upper right", "ncol": 4})
 
 
-def calibration(record, path, title):
+def calibration(search, reception, path, title, release=2e-9):
+    """The search with the LO held, then the reception deck, which starts held at the codes found."""
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    axis.plot(record["time"] * 1e6, record["outi"] * 1e3, label="I")
-    axis.plot(record["time"] * 1e6, record["outq"] * 1e3, label="Q")
-    axis.plot(record["time"] * 1e6, record["done"] * 10, color="grey", linewidth=0.8, label="DONE (scaled)")
+    done = search["time"][search["done"] > 0.5 * search["done"].max()][0]
+    shift = done - release
+    for name, label in (("outi", "I"), ("outq", "Q")):
+        line, = axis.plot(search["time"] * 1e6, search[name] * 1e3, label=label)
+        axis.plot((reception["time"] + shift) * 1e6, reception[name] * 1e3, color=line.get_color())
+    axis.plot(search["time"] * 1e6, search["done"] * 10, color="grey", linewidth=0.8, label="DONE (scaled)")
     finish(figure, axis, ("time, us", "differential output, mV"), title, path, {"loc": "upper left"})
 
 
@@ -61,8 +65,11 @@ def main():
     phases(load(os.path.join(spec, "phase", f"{tt}_flo_928000000.0_sample_1", "phase.dat"),
                 ["time", "lo0", "lo90", "lo180", "lo270"]),
            os.path.join(args.out, "lo_phases.png"), "phase, tt, 928 MHz, mismatch sample 1: LO at the switch gates", 928e6)
-    calibration(load(os.path.join(spec, "cal", f"{tt}_sample_1", "cal.dat"), ["time", "outi", "outq", "done"]),
-                os.path.join(args.out, "calibration.png"), "cal, tt, mismatch sample 1: search, release and reception")
+    folder = os.path.join(spec, "cal", f"{tt}_sample_1")
+    calibration(load(os.path.join(folder, "cal_search.dat"), ["time", "outi", "outq", "done"]),
+                load(os.path.join(folder, "cal_reception.dat"), ["time", "outi", "outq"]),
+                os.path.join(args.out, "calibration.png"),
+                "cal, tt, mismatch sample 1: search with the LO held, then reception")
     return 0
 
 

@@ -7,11 +7,13 @@ import re
 import sys
 import tomllib
 
-ROWS = ["conversion_gain", "quadrature", "noise_figure", "iq_phase_error", "hold_release", "calibration_clocks",
+ROWS = ["conversion_gain", "quadrature", "noise_figure", "iq_phase_error", "calibration_clocks",
         "offset_i", "offset_q", "bb_loop_phase_margin", "bb_cmfb_phase_margin", "lna_loop_phase_margin",
         "bias_start_up", "lna_start_up", "bb_cm_start_up"]
 DROPPED = ("corners", "samples", "statistic", "reason")
 BAND_EDGE = {"conversion_gain": {"flo": 928e6}, "quadrature": {"flo": 928e6}}  # the upper edge alone, to halve the run
+HOT = ["ff_1v08_85C_rwcs", "ff_1v32_85C_rwcs", "ff_1v08_85C_rbcs", "ss_1v08_85C_rwcs"]
+WHOLE_CHAIN = {"conversion_gain": HOT, "quadrature": HOT}  # cg only where the common mode was lost
 
 
 def value(item):
@@ -57,6 +59,9 @@ def merged(crossings_path, models_path, rows):
     for spec in chosen:
         if spec["name"] in BAND_EDGE:
             spec["at"] = BAND_EDGE[spec["name"]]
+        if spec["name"] in WHOLE_CHAIN:
+            spec["corners"] = WHOLE_CHAIN[spec["name"]]
+            spec["reason"] = "the whole-chain transient runs at the hot crossings, where the common mode was lost"
     benches = {spec["figure"].split(".")[0] for spec in chosen}
     known = {bench["name"] for bench in models.get("bench", [])}
     if benches - known:

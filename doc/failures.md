@@ -123,11 +123,18 @@ Each failure met while building the first cut, with its cause and fix. Runs name
 
 ## Divider locks when HOLD falls just after a CLK2X falling edge
 - Seen: a one-off sweep of the HOLD release over a CLK2X period, with the clock running (schematic),
-  locked the divider for releases about 50 to 70 ps after a falling edge at tt, and about 70 to 110 ps at
-  ss_1v08_m40C. LO0 and LO180 stopped and LO90 and LO270 pulsed together for good.
+  locked the divider for releases about 50 to 70 ps after a falling edge at tt, and about 70 to 110 ps
+  at ss_1v08_m40C. LO0 and LO180 stopped and LO90 and LO270 pulsed together for good. The hold bench's
+  case 60 ps after a falling edge fails the same way at tt (hold_errors = 2 on the old divider).
 - Cause: HOLD releases the slave's reset at once, but slave_bar's reset comes through a small
   inverter (hold_b) about 120 ps later. When clk falls in between, the slave closes with slave and
-  slave_bar both high, and the two rails form one non-inverting ring with that state as a fixed point.
-- Fix: each complement rail is an inverter of its true node, so the rails can never agree after a
-  release, and the reset no longer needs hold_b. The hold bench has two cases in that window
-  (60 and 90 ps after a falling edge), which fail on the old divider.
+  slave_bar both high. Its clocked keepers then hold the two rails equal, and the master copies them,
+  so the state goes round the divider unchanged.
+- First fix, dropped: each complement rail made by an inverter from its true rail. The rails could no
+  longer agree, but the inverter sat in the half-period path of the latches, and the extracted
+  phase_gen at ss_1v08_m40C then gave a 205 ps LO0 pulse and -1.7 degrees of I/Q error with no mismatch.
+- Fix: the complement rails keep their clocked inverters, so the divider's timing is unchanged, and
+  their clocked keepers became weak static inverters from the true rails, which pull equal rails apart.
+  hold_b is four times stronger, so both rails of a latch are released within a few tens of ps. With
+  the static keepers alone, the extracted core at ss_1v08_m40C still needed more than one LO period to
+  recover from the release 90 ps after a falling edge.
