@@ -3,6 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CORNER ?= tt_1v20_27C
+CROSSING_JOBS ?= $(shell nproc)
 
 LAYOUTS := phase_gen mixer
 PYTHON_EXE ?= python3
@@ -85,7 +86,7 @@ rx: all
 crossings: all
 	@mkdir -p build/crossings
 	$(PYTHON) tools/crossings.py config build/crossings/crossings_all.toml > build/crossings/benches.txt
-	signoff sim build/crossings/crossings_all.toml $$(cat build/crossings/benches.txt) --samples 0 -j $$(nproc) \
+	signoff sim build/crossings/crossings_all.toml $$(cat build/crossings/benches.txt) --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/crossings/run | tee build/crossings/run.log
 	$(PYTHON) tools/crossings.py report build/crossings/run/spec/values.csv doc/crossings.md \
 	    --run "From \`make crossings\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)."
