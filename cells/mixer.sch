@@ -41,35 +41,35 @@ C {lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=LO270}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=RF}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {Rsw 27 ohm tt, 40 ohm ss cold} 1300 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=CI1 model=cap_cmim w=30u l=30u m=30 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=CI1 model=cap_cmim w=30u l=75u m=12 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 0 {name=l17 sig_type=std_logic lab=BB0}
 C {lab_pin.sym} 1680 30 0 0 {name=l18 sig_type=std_logic lab=BB180}
 T {40 pF half of Cbb I, plate facing BB0} 1720 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CI2 model=cap_cmim w=30u l=30u m=30 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CI2 model=cap_cmim w=30u l=75u m=12 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l19 sig_type=std_logic lab=BB180}
 C {lab_pin.sym} 2100 30 0 0 {name=l20 sig_type=std_logic lab=BB0}
 T {40 pF half of Cbb I, plate facing BB180} 2140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CQ1 model=cap_cmim w=30u l=30u m=30 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CQ1 model=cap_cmim w=30u l=75u m=12 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l21 sig_type=std_logic lab=BB90}
 C {lab_pin.sym} 0 230 0 0 {name=l22 sig_type=std_logic lab=BB270}
 T {40 pF half of Cbb Q, plate facing BB90} 40 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 200 0 0 {name=CQ2 model=cap_cmim w=30u l=30u m=30 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 200 0 0 {name=CQ2 model=cap_cmim w=30u l=75u m=12 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l23 sig_type=std_logic lab=BB270}
 C {lab_pin.sym} 420 230 0 0 {name=l24 sig_type=std_logic lab=BB90}
 T {40 pF half of Cbb Q, plate facing BB270} 460 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=CS0 model=cap_cmim w=30u l=30u m=15 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=CS0 model=cap_cmim w=30u l=75u m=6 spiceprefix=X}
 C {lab_pin.sym} 840 170 0 0 {name=l25 sig_type=std_logic lab=BB0}
 C {lab_pin.sym} 840 230 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {20 pF return path while BB180 switch is open} 880 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 200 0 0 {name=CS90 model=cap_cmim w=30u l=30u m=15 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 200 0 0 {name=CS90 model=cap_cmim w=30u l=75u m=6 spiceprefix=X}
 C {lab_pin.sym} 1260 170 0 0 {name=l27 sig_type=std_logic lab=BB90}
 C {lab_pin.sym} 1260 230 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {20 pF return path while BB270 switch is open} 1300 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 200 0 0 {name=CS180 model=cap_cmim w=30u l=30u m=15 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 200 0 0 {name=CS180 model=cap_cmim w=30u l=75u m=6 spiceprefix=X}
 C {lab_pin.sym} 1680 170 0 0 {name=l29 sig_type=std_logic lab=BB180}
 C {lab_pin.sym} 1680 230 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {20 pF return path while BB0 switch is open} 1720 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CS270 model=cap_cmim w=30u l=30u m=15 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CS270 model=cap_cmim w=30u l=75u m=6 spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 0 {name=l31 sig_type=std_logic lab=BB270}
 C {lab_pin.sym} 2100 230 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {20 pF return path while BB90 switch is open} 2140 245 0 0 0.2 0.2 {}

@@ -159,13 +159,15 @@ for x in TAPS:
     cuts("Via1", 0.19, 0.48, 0.05, x + 0.1, track_y(0) - 0.2, x + TAP_W - 0.1, track_y(0) + 0.2)
 
 # MIM ARRAY
-# Six columns of fifteen 30u units on each side of the switches, I on the left and Q
+# Six columns of six 30u x 75u units on each side of the switches, I on the left and Q
 # mirrored on the right, shunt columns at both ends of each half. (top plate, bottom plate)
 HALF_I = [("BB180", "VSS"), ("BB180", "BB0"), ("BB0", "BB180"), ("BB180", "BB0"), ("BB0", "BB180"), ("BB0", "VSS")]
 Q_OF = {"BB0": "BB90", "BB180": "BB270", "VSS": "VSS"}
 UNIT = 30.0
+UNIT_LENGTH = 75.0   # the largest MIM.g allows with 30u, so the array has few devices to simulate
+UNITS = 6
 COLUMN_PITCH = 32.4
-ROW_PITCH = 32.0
+ROW_PITCH = UNIT_LENGTH + 2.0
 ARRAY_Y = 42.0
 BUS_Y = {"BB0": 36.0, "BB90": 36.0, "BB180": 29.0, "BB270": 29.0, "VSS": 22.0}
 HALF_W = 6 * COLUMN_PITCH
@@ -175,9 +177,9 @@ for side in (-1, 1):
         if side > 0:
             plate, bottom = Q_OF[plate], Q_OF[bottom]
         c = side * (COLUMN_PITCH / 2 + index * COLUMN_PITCH)
-        for row in range(15):
+        for row in range(UNITS):
             y = ARRAY_Y + row * ROW_PITCH
-            place("cmim", {"w": "30u", "l": "30u"}, c - UNIT / 2, y)
+            place("cmim", {"w": "30u", "l": f"{UNIT_LENGTH:g}u"}, c - UNIT / 2, y)
             if row:
                 box("Metal5", c - 5, y - 2, c + 5, y)
                 box("TopMetal1", c - 5, y - 3, c + 5, y + 1)

@@ -9,9 +9,9 @@ and are not repeated in CI, unless a bench is named.
 | Block | Design |
 |---|---|
 | lna | An NMOS of 150u/0.13u with its gate on RFIN self-biases through Rf (about 560 ohm) at about 0.64 V. The PMOS (150u, 100 fingers) is AC-coupled from RFIN through 2 pF and biased from a diode fed by IB, so its current is mirrored 100:1 from the bias block's 50 uA. EN low pulls the PMOS gate to VDD. Cc (6 pF) couples the drains to the mixer. |
-| phase_gen | CLK2X feeds a splitter whose true path is three inverters and whose complement path is a transmission gate and two inverters, with weak cross-coupled inverters at each stage. A differential static master-slave divider gives the 50% levels. Each phase has an AND-OR-invert gate with the clock device next to the output, so both pulse edges come from the splitter, and HOLD as the OR input. HOLD also resets the divider. Three tapered inverters drive each switch gate. |
-| mixer | Four NMOS switches of 50u/0.18u (about 27 ohm at tt). 81 pF of MIM across each baseband pair sets the N-path pole, and 20 pF from each baseband node to VSS returns the RF current while the opposite switch is open. |
-| bb_amp | R1 = 500 ohm, Rf = 1.61 kohm, Cf = 6.2 pF (a 16 MHz pole). The first stage is a 600u/1.5u PMOS pair on a 400 uA tail, with fixed NMOS loads that track the tail through replicas, CMFB-controlled loads and 30 uA pull-ups that cover the DAC's common-mode current. The second stage is NMOS common source with Miller compensation. The CMFB senses the outputs through 20 kohm and compares with VCM. |
+| phase_gen | CLK2X feeds a splitter whose true path is three inverters and whose complement path is a transmission gate and two inverters, with weak cross-coupled inverters at each stage. A differential static master-slave divider gives the 50% levels. Each rail is written by its own clocked inverter, and each complement rail is held by a weak static inverter from its true rail, so the two rails of a latch can never stay equal. Each phase has an AND-OR-invert gate with the clock device next to the output, so both pulse edges come from the splitter, and HOLD as the OR input. HOLD also resets the divider. Three tapered inverters drive each switch gate. The cell is drawn in three row pairs (splitter, gates and latches, drivers) with the complement path mirroring the true one and the four LO outputs leaving on equal Metal5 wires between VSS shields. |
+| mixer | Four NMOS switches of 50u/0.18u (about 27 ohm at tt). 81 pF of MIM across each baseband pair sets the N-path pole, and 20 pF from each baseband node to VSS returns the RF current while the opposite switch is open. In the layout the twenty switch fingers sit in two rows in phase order 0, 90, 90, 180, 180, 270, 270, 0, 0, 90 (the second row turned by 180 degrees) with a dummy at each end, the LO wires are nested L shapes of equal length between VSS shields, and the MIM units form one array with I on the left and Q mirrored on the right of the RF axis. |
+| bb_amp | R1 = 500 ohm, Rf = 1.61 kohm, Cf = 6.2 pF (a 16 MHz pole). The first stage is a 600u/1.5u PMOS pair on a 400 uA tail. Each branch of about 210 uA is shared by a fixed NMOS load of 122 uA that tracks the tail through a replica, a CMFB-controlled load of 80 uA and the DAC, with a 10 uA pull-up that covers the DAC's common-mode current. The CMFB tail is 160 uA from the same IB as the input tail, so the controlled loads can move from 0 to 160 uA, which covers the spread of the bias currents over corners and crossings. The second stage is NMOS common source with Miller compensation. The CMFB senses the outputs through 20 kohm with 0.9 pF of feed-forward and compares with VCM. |
 
 The Q amplifier takes BB270 on its positive input, so that I + jQ turns counter-clockwise for a tone
 above the LO. The cg bench checks this as the sideband ratio.
@@ -20,20 +20,20 @@ above the LO. The cg bench checks this as the sideband ratio.
 
 | Block | Design |
 |---|---|
-| cal_dac | Six binary-weighted NMOS sinks of 1u/6u units, one multi-finger device per bit, each steered to OUTP when its bit is high. One extra unit always on OUTN centres code 32. A code step moves one 0.71 uA unit from one side to the other, 0.5 mV referred to the amplifier input. Raising the code lowers the amplifier's differential output. |
+| cal_dac | Six binary-weighted NMOS sinks of 1u/6u units, one multi-finger device per bit, each steered to OUTP when its bit is high. One extra unit always on OUTN centres code 32. The reference diode has 56 units for the 10 uA from the bias block, so a code step moves one 0.18 uA unit from one side to the other, 0.125 mV referred to the amplifier input, for a range of +/-4 mV. Raising the code lowers the amplifier's differential output. |
 | cal_mux | Transmission gates, 4u NMOS and 2u PMOS. SEL low passes I. |
-| comparator | StrongARM with a 32u/1u PMOS input pair, reset to VSS while CLK is low, and a NAND SR latch behind matched inverters. OUT is high when INP is above INN. |
+| comparator | A PMOS preamplifier (160u/1u pair on 20 uA, 29 kohm rppd loads, gain near 9) drives a StrongARM with a 32u/1u PMOS input pair, reset to VSS while CLK is low, and a NAND SR latch behind matched inverters. The preamplifier keeps the StrongARM's kickback off cal_mux and divides the StrongARM's offset, which leaves an offset sigma near 0.5 mV. Its loads are the same rppd as the bias reference, so gain and output common mode hold over resistor corners. OUT is high when INP is above INN. |
 | cal_sar | A two-stage reset synchroniser, then twelve decisions, I from MSB to LSB and then Q. The trial code is applied on a rising CALCLK edge, CMP_CLK strobes in the low half, and the decision is taken on the next rising edge. DONE rises on the 15th edge and releases HOLD and the LNA. |
 
 ## Bias
 
 A beta-multiplier (K = 4, 14 kohm rppd) with a start-up device makes about 10 uA at tt. A master
 PMOS mirror of 20 units carries the BIAS[1:0] trim (BIAS0 adds 3 units, BIAS1 removes 3) and feeds
-an NMOS sink reference (50 uA to the LNA, 20 uA to each amplifier) and a PMOS source reference
+an NMOS sink reference (50 uA to the LNA, 20 uA to each amplifier, 10 uA to the comparator's preamplifier) and a PMOS source reference
 (10 uA to each DAC). VCM is 0.3 VDD from ten equal rhigh units with 2 pF. Being constant-gm, the
 currents follow temperature: the bias block's own bench during design gave 0.61 times its tt
 current at ss_1v08_m40C and 1.27 times at ss_1v08_85C. The second of these is what pushes the
-amplifiers out of common-mode range at ss_1v08_85C (Design failures, "Baseband common mode lost at ss_1v08_85C").
+amplifiers' controlled loads towards the top of their range when hot, which the CMFB range covers (Design failures, "Baseband common mode lost when hot, fixed").
 
 ## Verification
 
@@ -44,3 +44,22 @@ to the source's noise at 290 K translated to the baseband node through the LNA a
 2 x 0.90. The stab bench opens the loops in copies of the lna and bb_amp netlists that the Makefile
 makes from the schematics (Rf moved off the LNA drains, Rf, Cf and the CM sense moved off the
 amplifier outputs).
+
+The cal bench is a command bench with three decks that include the same header, so they draw the
+same mismatch. The search runs leemix with cal_sar through d_cosim and the LO held, which gives the
+clocks, the code-32 output before the first decision and the codes found. A short held run of
+rx_analog alone at code 32 must reproduce that code-32 output (draw_check_uv, a fraction of a uV in
+every run so far). The reception deck holds rx_analog at the codes found, then releases HOLD, turns
+the LNA on and starts CLK2X together, as at DONE, and averages the outputs over the last whole LO
+periods of 50 ns after 100 ns of reception. Only the search carries an event-driven instance, which
+doubles ngspice's time points wherever it is present.
+
+The hold bench runs six phase generators, each with its mixer, with CLK2X running under HOLD and
+HOLD falling 10 ps either side of each CLK2X edge and 60 and 90 ps after a falling edge. It checks
+that all phases stay high under HOLD and that from the second LO period the pulses come in order
+with widths near 25%.
+
+signoff/crossings.toml runs the short benches (startup, stab, nf) at seven crossings of process,
+supply, temperature and passives that the locked corners leave out. `make crossings` runs cg at the
+hot crossings and the phase and cal benches at all seven once, outside CI, and writes the note
+Crossing corners.
