@@ -120,3 +120,81 @@ Each case below names the bench, run or test that covers it, or the later part t
        bench at tt (schematic, an estimate from .noise) gives 5.2 dB over the channel and 7.9 dB
        at 10 kHz, so the channel's low edge sits close to the 8 dB limit.
      - nf at every corner, stretch row nf_channel_edge (spot figure at 10 kHz), tests/test_nf.py
+   * - C1
+     - The common mode of both amplifiers is lost when hot. The first cut gave 7.5 dB of conversion
+       gain and 149 mV of common-mode error at ss_1v08_85C, and one-off runs at ff 1.32 V 85 C and
+       ff 1.08 V 85 C with high resistors gave -4.1 and -10.0 dB and 268 and 197 mV (schematic).
+     - serious
+     - The CMFB-controlled loads carry a third of the first-stage branch (80 uA at tt) from a CMFB
+       tail of 160 uA mirrored from the same IB as the input tail, so the loop can move them from 0
+       to 160 uA. One-off operating points at the four corners and seven crossings (schematic) put the controlled loads at 45 to 60% of their
+       range. Common-mode loop margin is 56 degrees or more at the four corners.
+     - cg and startup at every corner (conversion_gain, bb_cm_start_up), startup, stab and nf at
+       seven crossings in signoff/crossings.toml, `make crossings` for the longer benches
+   * - C2
+     - Calibration makes the Q offset worse. In one sample the Q search ended near +5 mV with the LO
+       held, from -0.4 mV at code 32, and reception moved Q by a further +3 mV in another.
+     - serious
+     - Two causes were found. The comparator's threshold behind cal_mux had a sigma of about 4 mV at
+       the amplifier output, mostly kickback through the mux's mismatched gates, against about 1.7 mV
+       of raw output offset in the held state. A PMOS preamplifier now isolates the mux and divides the
+       StrongARM's offset, which brings it near 0.5 mV, and the DAC step is a quarter of the first cut's
+       (0.125 mV at the input, +/-4 mV range), matched to the measured raw offset. The second cause is an
+       offset that the running LO adds in reception, about 0.9 mV sigma at tt, which mismatch runs on
+       one block at a time trace to phase_gen (about 0.7 mV) and the mixer switches (about 0.25 mV). The
+       calibration holds the LO and cannot see it, so it stays as the largest part of the residual.
+     - cal at every corner, 16 samples, which prints the code-32 and trimmed outputs held and in
+       reception. `make trim-compare` (the note Offset before and after trim) compares code 32 with the
+       codes found in both states at tt and ss_1v08_85C.
+   * - C3
+     - The power-up sequence read 23.8 dB against 25.9 dB from cg at tt, because its phase steps were
+       200 ns long and the first began at release.
+     - minor
+     - rx now steps the tone 300 and 550 ns after release and averages the last 100 ns of each step,
+       as cg does.
+     - rx at tt (power_up_sequence) against cg at tt
+   * - C4
+     - HOLD was never shown with CLK2X running, though the chip's clock runs during calibration and
+       HOLD falls at any phase of it.
+     - serious
+     - The hold bench, at every corner, runs six phase generators with their mixers, HOLD falling 10 ps
+       either side of each CLK2X edge and 60 and 90 ps after a falling edge. The last two found a divider
+       lock (Design failures, "Divider locks when HOLD falls just after a CLK2X falling edge"), which the
+       static keepers and a stronger hold_b removed.
+     - hold at every corner (hold_release), on the extracted core
+   * - R3.1
+     - The untrimmed offset is read with the LO held and the trimmed one in reception, so they cannot
+       be compared, and the trim was budgeted for a raw offset about ten times the measured one.
+     - serious
+     - Both states are measured at both codes. The trim range and step, the comparator and the mux
+       were re-budgeted from the measured offset (row C2).
+     - cal at every corner (untrimmed_i_mv, held_i_mv, offset_i_mv and the Q figures), `make trim-compare`
+   * - R3.2
+     - Once phase_gen is drawn, the phase bench's probes of clk and clkb vanish unless labelled, and a
+       swap planted in both views leaves a width or skew row unchanged.
+     - serious
+     - clk and clkb are labelled in the layout's top cell. phase_gen's own configuration has an I/Q-error
+       row with no mismatch at three corners, and the swap is aimed at it.
+     - Fault lo90_lo270_swapped in signoff/phase_gen.toml, caught by spec:iq_phase_error
+   * - R3.3
+     - A check that the first pulse after HOLD falls is LO0 can never pass, since the divider starts on
+       LO90 or LO180 depending on the half of CLK2X.
+     - serious
+     - The order is checked from the second LO period after HOLD falls.
+     - hold at every corner, tests/test_hold.py
+   * - R3.4
+     - The CPU ceiling had no margin for the drawn core and the model.
+     - serious
+     - The cal bench runs the search with cal_sar and the reception of rx_analog in separate decks that
+       draw the same mismatch, so only the short search carries the event-driven logic.
+     - CPU table in the README, from the clean-clone run
+   * - R3.5
+     - The LNA fault aimed at noise_figure moves no figure of the model.
+     - minor
+     - A row on the model's own gain, failed by the same patch through a second fault entry.
+     - Not built yet: comes with the model
+   * - R3.6
+     - The DAC's common-mode current was 11% of the first stage's branch against 5% planned.
+     - minor
+     - The quarter DAC step brings it to 6 uA, 2.4% of the branch at tt.
+     - Operating point of bb_amp with its DAC at code 32, recorded in Design failures

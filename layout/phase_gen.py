@@ -127,6 +127,8 @@ PHASES = [("0", "LO0"), ("90", "LO90"), ("180", "LO180"), ("270", "LO270")]
 def item_width(item):
     if item == "TAP":
         return TAP
+    if item.startswith("~"):
+        return float(item[1:])
     if item.startswith("@"):
         return 3.0 if item.startswith("@out") else 1.0
     return DEVICES[item].width
@@ -149,6 +151,28 @@ def run(items, start, direction):
     return placed
 
 
+def aligned(pmos, nmos):
+    """The NMOS row of the drivers (outer to inner) with gaps ("~width"), so that each stage's NMOS
+    sits under the middle of its PMOS fingers. Without them the outer chains' NMOS sat some 40 um
+    inside their PMOS, and the long wires made LO180 and LO270 13 ps later than LO0 and LO90."""
+    centres = {item: x + item_width(item) / 2 for item, x in run(pmos[::-1], -0.4, -1)}
+    placed, cursor = [], -0.4
+    for item in nmos[::-1]:
+        if item.startswith("MND"):
+            stage = "MPD" + item[3:]
+            target = [x for name, x in centres.items() if name == stage or name.startswith(stage + "_")]
+            target = sum(target) / len(target)
+            gap = cursor - 0.25 - (target + item_width(item) / 2)
+            if gap > 0.25:
+                placed.append(f"~{gap:.3f}")
+                cursor -= gap + 0.25
+        placed.append(item)
+        cursor -= item_width(item) + 0.25
+    return placed[::-1]
+
+
+ROWS["n3"] = (aligned(ROWS["p3"][0], ROWS["n3"][0]), [], aligned(ROWS["p3"][2], ROWS["n3"][2]))
+
 def floorplan():
     """Every item as (name, row, left x, mirrored), and the row and centre of every empty column."""
     placed, columns = [], {}
@@ -163,6 +187,8 @@ def floorplan():
         items += [(item, x, False) for item, x in middle]
         items += [(item, x, True) for item, x in run(right[::-1], inner, 1)]
         for item, x, mirror in items:
+            if item.startswith("~"):
+                continue
             if item.startswith("@"):
                 columns[item[1:]] = (row, x + item_width(item) / 2)
             else:

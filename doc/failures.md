@@ -138,3 +138,16 @@ Each failure met while building the first cut, with its cause and fix. Runs name
   hold_b is four times stronger, so both rails of a latch are released within a few tens of ps. With
   the static keepers alone, the extracted core at ss_1v08_m40C still needed more than one LO period to
   recover from the release 90 ps after a falling edge.
+
+## Reception offset of 4 to 5 mV on I from the first phase_gen layout
+- Seen: in the first cal runs on the extracted core at tt, the I output in reception settled near
+  +5 mV in every mismatch sample, code 32 or trimmed, against under 0.2 mV on the schematic.
+  One-off reception runs with only phase_gen or only the mixer extracted put the whole of it on
+  phase_gen. Its phase bench gave LO180 and LO270 13 ps later than LO0 and LO90, so each pair was
+  4.4 degrees from opposite, while the I/Q error stayed at 0.3 degree.
+- Cause: the driver rows were built from the middle outwards, and the NMOS row is much shorter than
+  the PMOS row, so the outer chains' (LO180 and LO270) NMOS sat some 40 um inside their PMOS. Their
+  inner nets and outputs carried 3.5 to 5 fF more wiring than LO0's and LO90's.
+- Fix: the layout script pads the NMOS driver row so that each NMOS sits under its PMOS stage.
+  LO180 and LO270 are now 1.9 and 3.7 ps late at tt, and the nominal reception offset is 0.5 mV on I
+  and -0.7 mV on Q.
