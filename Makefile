@@ -73,8 +73,18 @@ check-schematics:
 check-meas:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the small ones finish within the long one; each log is
+# printed once all have ended.
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/signoff-$$name.log; \
+	  [ "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: all check-schematics check-meas signoff
 

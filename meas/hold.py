@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from meas.waves import MeasurementError, crossings, env_float, load, report
+from meas.waves import MeasurementError, crossings, env_float, load, pulses, report
 
 # HOLD to the nearest CLK2X edge, positive when HOLD falls first. The two late cases sit where a
 # divider whose complement rails lag HOLD can lock with both rails equal.
@@ -34,18 +34,6 @@ class Case:
     pulses: int = 0
     first: str = ""
     failures: list = field(default_factory=list)
-
-
-def pulses(time, values, level):
-    """Rise and fall times of every whole pulse above level."""
-    rises = crossings(time, values, level, rising=True)
-    falls = crossings(time, values, level, rising=False)
-    found = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            found.append((rise, later[0]))
-    return found
 
 
 def release_time(time, hold, level):

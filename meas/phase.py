@@ -5,18 +5,11 @@ import sys
 
 import numpy as np
 
-from meas.waves import MeasurementError, crossings, env_float, load, report
+from meas.waves import MeasurementError, crossings, env_float, load, pulses, report
 
 
 def pulse_centres(time, values, level):
-    rises = crossings(time, values, level, rising=True)
-    falls = crossings(time, values, level, rising=False)
-    centres = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            centres.append((rise + later[0]) / 2)
-    return np.array(centres)
+    return np.array([(rise + fall) / 2 for rise, fall in pulses(time, values, level)])
 
 
 def phase_error(time, phases, level, period, periods):

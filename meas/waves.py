@@ -97,6 +97,18 @@ def crossings(time, values, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def pulses(time, values, level):
+    """Rise and fall times of every whole pulse above level."""
+    rises = crossings(time, values, level, rising=True)
+    falls = crossings(time, values, level, rising=False)
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            found.append((rise, later[0]))
+    return found
+
+
 def whole_periods(stop, frequency, span):
     """Start of the longest run of whole periods of frequency that fits in span and ends at stop."""
     count = math.floor(span * frequency + 1e-9)
