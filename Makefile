@@ -95,16 +95,18 @@ rx: all
 # that the locked corners leave out, once, outside CI. The note names the commit it ran.
 crossings: all
 	@mkdir -p build/crossings
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas layout || echo ' with uncommitted changes')" > build/crossings/commit.txt
 	$(PYTHON) tools/crossings.py config build/crossings/crossings_all.toml > build/crossings/benches.txt
 	signoff sim build/crossings/crossings_all.toml $$(cat build/crossings/benches.txt) --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/crossings/run | tee build/crossings/run.log
 	$(PYTHON) tools/crossings.py report build/crossings/run/spec/values.csv doc/crossings.md \
-	    --run "From \`make crossings\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)."
+	    --run "From \`make crossings\` on commit $$(cat build/crossings/commit.txt), $$(date -u +%Y-%m-%d)."
 
 # The cal bench with a second reception at code 32, so that trimmed and untrimmed offsets are
 # compared in one state, held and in reception, at tt and ss_1v08_85C. Outside CI: it doubles the bench.
 trim-compare: all
 	@mkdir -p build/trim_compare
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas layout || echo ' with uncommitted changes')" > build/trim_compare/commit.txt
 	sed 's/^command = "python3 -m meas.cal --flo 928e6"$$/command = "python3 -m meas.cal --flo 928e6 --mid-reception"/' \
 	    signoff/leemix.toml > build/trim_compare/leemix.toml
 	grep -q -- '--mid-reception' build/trim_compare/leemix.toml
@@ -112,7 +114,7 @@ trim-compare: all
 	    --out build/trim_compare/run | tee build/trim_compare/run.log
 	{ printf '# Offset before and after trim\n\nThis note is written by `make trim-compare` (tools/cal_compare.py); edit those, not the note.\n\n'; \
 	  printf 'From the cal bench with a second reception at code 32, commit %s, %s. Cells with a layout key in signoff/leemix.toml are simulated from their extracted layout, the others from their schematics. Each figure is the end of mean +/- 3 sigma farther from zero, over the samples of the corner.\n\n' \
-	      "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas || echo ' with uncommitted changes')" "$$(date -u +%Y-%m-%d)"; \
+	      "$$(cat build/trim_compare/commit.txt)" "$$(date -u +%Y-%m-%d)"; \
 	  $(PYTHON) tools/cal_compare.py build/trim_compare/run; } > build/trim_compare/offset_trim.md
 	mv build/trim_compare/offset_trim.md doc/offset_trim.md
 
