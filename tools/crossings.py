@@ -138,7 +138,8 @@ def main(argv=None):
                              "edit the tool, not the note.\n\n"
                              f"{args.run}\n\nEach figure is one run at the corner with no mismatch, from the "
                              "schematics or, for cells with a layout, from the extracted layout. A range is the "
-                             "spread over the values that the row printed there.\n\n" + body)
+                             "spread over the values that the row printed there. The whole-chain cg bench runs at the four hot "
+                             "crossings only, where the first cut lost its common mode.\n\n" + body)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
