@@ -140,9 +140,14 @@ Each case below names the bench, run or test that covers it, or the later part t
        of raw output offset in the held state. A PMOS preamplifier now isolates the mux and divides the
        StrongARM's offset, which brings it near 0.5 mV, and the DAC step is a quarter of the first cut's
        (0.125 mV at the input, +/-4 mV range), matched to the measured raw offset. The second cause is an
-       offset that the running LO adds in reception, about 0.9 mV sigma at tt, which mismatch runs on
-       one block at a time trace to phase_gen (about 0.7 mV) and the mixer switches (about 0.25 mV). The
-       calibration holds the LO and cannot see it, so it stays as the largest part of the residual.
+       offset that the running LO adds in reception, about 0.9 mV sigma at tt on the schematic, which
+       one-off reception runs with mismatch in one block at a time trace to phase_gen (about 0.7 mV)
+       and the mixer switches (about 0.25 mV). The calibration holds the LO and cannot see it, so it
+       stays as the largest part of the residual in reception. With the extracted core at tt, mean
+       plus 3 sigma over 16 samples goes from 3.1 and 3.6 mV at code 32 to 1.7 and 1.9 mV with the LO
+       held, and from 2.8 and -4.3 mV to 2.7 and -2.6 mV in reception (I and Q), and at ss_1v08_85C
+       from 3.4 and 3.8 mV to 2.0 and 1.8 mV held, and from -2.7 and -3.4 mV to -1.8 and -1.9 mV in
+       reception.
      - cal at every corner, 16 samples, which prints the code-32 and trimmed outputs held and in
        reception. `make trim-compare` (the note Offset before and after trim) compares code 32 with the
        codes found in both states at tt and ss_1v08_85C.

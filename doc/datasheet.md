@@ -1,23 +1,38 @@
 # Leemix datasheet
 
-Leemix is the 863 to 928 MHz zero-IF quadrature receiver front end described in the README. Every
-figure here comes from the first cut's schematics (no layout exists yet), in the signoff run whose
-full table is in the README. Noise figures are estimates from .noise, because ngspice has no
-periodic noise analysis.
+Leemix is an 863 to 928 MHz zero-IF quadrature receiver front end in IHP SG13G2: a
+resistive-feedback inverter LNA, a divide-by-two 25% four-phase generator, a four-path passive
+mixer whose baseband capacitors form an N-path filter, two fully differential Miller amplifiers,
+and a power-up offset calibration. The phase generator and the mixer are drawn, and every figure
+below that involves them is from their extracted layout. The other blocks are simulated from their
+schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| RFIN | in | RF input, DC-coupled to the LNA (the board's DC block is external) |
+| CLK2X | in | Clock at twice the LO, 1.726 to 1.856 GHz, rail to rail |
+| CALCLK | in | 10 MHz calibration clock |
+| RST_N | in | Low holds the calibration in reset, with the LO held and the LNA off |
+| BIAS1, BIAS0 | in | Static bias trim, 00 nominal, 01 +13%, 10 -13% |
+| OUTIP, OUTIN, OUTQP, OUTQN | out | Differential I and Q baseband outputs, common mode 0.3 VDD, for a 1 pF load each |
+| CAL_DONE | out | High once calibration has finished, 15 CALCLK cycles after RST_N rises |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| LO frequency | 863 to 928 MHz |
+| Corners signed off | tt_1v20_27C, ss_1v08_85C (low resistors), ff_1v32_m40C, ss_1v08_m40C (high resistors) |
+| Crossings checked | seven, in signoff/crossings.toml and the note Crossing corners |
 
 ## Main figures
 
-| Row | Specification | tt_1v20_27C | Worst corner |
-|---|---|---|---|
-| Conversion gain, 928 MHz | at least 18 dB | 25.9 dB | 7.5 dB at ss_1v08_85C (missed) |
-| Wanted over image sideband | at least 20 dB | 42.3 dB | 25.8 dB at ss_1v08_85C |
-| Rejection at 20 MHz offset | at least 15 dB | 20.7 dB | tt only |
-| DSB noise figure, 10 kHz to 500 kHz channel | at most 8 dB | 5.2 dB | 6.9 dB at ss_1v08_85C |
-| I/Q phase error, mean plus 3 sigma of 30 samples | within 2 degrees | 1.40 degrees | tt only |
-| Offset after calibration, mean plus 3 sigma of 16 samples | within 15 mV | 6.2 mV (I), 8.3 mV (Q) | 9.4 mV (Q) at ss_1v08_85C |
-| Calibration clocks | at most 16 | 15 | 15 in every sample |
-| Supply power, LO at 928 MHz | at most 14 mW | 10.9 mW | tt only |
-| Out-of-band IIP3, tones at 20 and 39 MHz offset | at least -10 dBm (stretch) | 2.2 dBm | tt only |
+@FIGURES@
 
 ## Waveforms
 
@@ -31,10 +46,24 @@ mismatch sample 1 at tt are shown at the switch gates.
 
 ![The four LO phases](img/lo_phases.png)
 
-The cal bench runs leemix from reset. After the two synchroniser clocks the I channel is searched
-from MSB to LSB, then Q, and DONE rises on the 15th CALCLK edge, when CLK2X starts. The trace is
-mismatch sample 1 at tt. The spikes at each strobe are the comparator's kickback through cal_mux.
+The cal bench runs leemix from reset with the LO held. After the two synchroniser clocks the I
+channel is searched from MSB to LSB, then Q, and DONE rises on the 15th CALCLK edge. The reception
+deck then starts held at the codes found and is released (HOLD low, LNA on, CLK2X running) 2 ns
+in, which is drawn here at DONE. The trace is mismatch sample 1 at tt.
 
 ![Calibration search, release and reception](img/calibration.png)
 
-The plots are drawn by `doc/plots.py` from the records of that signoff run.
+@PLOTS@
+
+## Layout
+
+phase_gen, 125 x 49 um (6075 um2 in LVS). The splitter is in the bottom row pair, the pulse gates and the divider
+latches in the middle, and the four drivers at the top, with the LO outputs leaving upwards on equal
+Metal5 wires between VSS shields.
+
+![phase_gen layout](img/phase_gen_layout.png)
+
+mixer, 389 x 512 um. The four switches sit at the bottom centre, and the array of 72 MIM units (Cbb and the shunt
+capacitors) above them, I on the left and Q on the right.
+
+![mixer layout](img/mixer_layout.png)

@@ -151,3 +151,11 @@ Each failure met while building the first cut, with its cause and fix. Runs name
 - Fix: the layout script pads the NMOS driver row so that each NMOS sits under its PMOS stage.
   LO180 and LO270 are now 1.9 and 3.7 ps late at tt, and the nominal reception offset is 0.5 mV on I
   and -0.7 mV on Q.
+
+## Power-up sequence timed out
+- Seen: the first `signoff sim` of rx at tt with the longer phase steps stopped at signoff's 30-minute
+  limit and gave no value. The machine was running about twelve simulations on eight cores.
+- Cause: rx is one whole-chain run of 2.4 us with cal_sar through d_cosim, whose event-driven
+  instance doubles the analog time points, and the extracted core adds a little more.
+- Fix: the bench allows 90 minutes. The next run took 55 minutes on the same loaded machine and gave
+  25.78 dB, against 25.78 dB from cg at tt on the same netlists.
