@@ -53,7 +53,8 @@ in, which is drawn here at DONE. The trace is mismatch sample 1 at tt.
 
 ![Calibration search, release and reception](img/calibration.png)
 
-@PLOTS@
+The plots are drawn by `doc/plots.py` from the records of the clean-clone run of commit a3f0623
+(extracted phase_gen and mixer, the other blocks from their schematics).
 
 ## Layout
 
