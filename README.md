@@ -23,7 +23,53 @@ CALCLK, RST_N ─[cal_sar]─ DAC_I, DAC_Q ─[cal_dac I, Q]─ bb_amp first-sta
 
 ## Results
 
-@RESULTS@
+The figures below come from one clean-clone run of `.ci/run` on commit a3f0623, with `signoff run
+signoff/leemix.toml` (the other configurations ran beside it). The phase generator and the mixer
+are simulated from their extracted layouts, with capacitance only, wherever a bench uses them, and
+every other block from its schematic. signoff marks a row "on the schematic" when any block of its
+bench is a schematic, which is every row here but those of the phase and hold benches. Noise
+figures are estimates from .noise, because ngspice has no periodic noise analysis. Later commits
+change documents only.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, tone at the LO, RSS of I and Q, phase generator and mixer extracted | at least 18 | 23.058 | dB | ss_1v08_85C flo=863000000.0 | 23.058 | 26.656 | met on the schematic |
+| Gain at the LO over gain at 20 MHz offset | at least 15 | 20.754 | dB | tt_1v20_27C flo=928000000.0 | 20.754 | 20.754 | met on the schematic |
+| DSB noise figure, estimate from .noise of LNA and baseband amplifier with 25% folding | at most 8 | 6.9793 | dB | ss_1v08_85C flo=928000000.0 | 4.309 | 6.9793 | met on the schematic |
+| I/Q phase error from the LO phase edges at 928 MHz, mean +/- 3 sigma, extracted | at least -2, at most 2 | 1.6297 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.97072 | 1.6297 | met |
+| I differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 | 3.7523 | mV | ff_1v32_m40C, 3sigma of 16 samples | -2.818 | 3.7523 | met on the schematic |
+| Q differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 | -6.4471 | mV | ff_1v32_m40C, 3sigma of 16 samples | -6.4471 | 3.6056 | met on the schematic |
+| Calibration clocks from reset release to done, every sample | at most 16 | 15 | cycles | tt_1v20_27C sample 1 | 15 | 15 | met on the schematic |
+| Supply power with the LO running at 928 MHz | at most 14 | 11.292 | mW | tt_1v20_27C flo=928000000.0 | 11.292 | 11.292 | met on the schematic |
+| I differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit | -2.7354 | mV | tt_1v20_27C, 3sigma of 16 samples | -2.8445 | 3.4201 | measured on the schematic (stretch) |
+| Q differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit | -3.6075 | mV | tt_1v20_27C, 3sigma of 16 samples | -3.6075 | 3.8119 | measured on the schematic (stretch) |
+| Out-of-band IIP3, tones at 20 and 39 MHz offset | at least -10 | 1.2456 | dBm | tt_1v20_27C flo=928000000.0 | 1.2456 | 1.2456 | met on the schematic (stretch) |
+| Reset, calibration and reception in one run: conversion gain after calibration | at least 18 | 25.681 | dB | tt_1v20_27C flo=928000000.0 | 25.681 | 25.681 | met on the schematic |
+| Wanted over image sideband of I + jQ for a tone at the LO | at least 20 | 27.929 | dB | ss_1v08_m40C flo=863000000.0 | 27.929 | 48.944 | met on the schematic |
+| Baseband amplifier differential loop phase margin | at least 45 | 60.566 | deg | ff_1v32_m40C | 60.566 | 71.267 | met on the schematic |
+| Baseband amplifier common-mode loop phase margin | at least 45 | 55.966 | deg | ff_1v32_m40C | 55.966 | 59.02 | met on the schematic |
+| LNA shunt-feedback loop phase margin | at least 45 | 124.75 | deg | ss_1v08_m40C | 124.75 | 140.55 | met on the schematic |
+| Bias reference current after a slow supply ramp, over its nominal value | at least 0.5 | 1 |  | tt_1v20_27C | 1 | 1 | met on the schematic |
+| LNA supply current after a slow supply ramp, over its nominal value | at least 0.5 | 1 |  | tt_1v20_27C | 1 | 1 | met on the schematic |
+| Largest distance of either amplifier's output common mode from VCM after a slow supply ramp | at most 50 | 17.906 | mV | ss_1v08_m40C | 3.4089 | 17.906 | met on the schematic |
+| Real-number model minus transistors, conversion gain at the same corner | at least -1, at most 1 |  | dB |  |  |  | not measured |
+| Self-checking calibration-logic bench failures | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Detailed-route violations of the calibration logic | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Mixer RF input impedance at 20 MHz offset, with the baseband amplifiers attached | at most 60 | 46.9 | ohm | tt_1v20_27C flo=928000000.0 | 46.9 | 46.9 | met on the schematic |
+| Phases high under HOLD with CLK2X running, then order and width of the pulses after HOLD falls near a CLK2X edge | at most 0 | 0 |  | tt_1v20_27C flo=928000000.0 | 0 | 0 | met |
+| DSB noise figure at 10 kHz, the low edge of the channel, estimate from .noise | at most 8 | 11.636 | dB | ss_1v08_85C flo=928000000.0 | 7.0377 | 11.636 | missed on the schematic (stretch) |
+
+The conversion gain is 23.1 dB at its worst corner (ss_1v08_85C) with the core extracted, where the
+first cut lost its common mode and gave 7.5 dB, and the power-up sequence gives 25.7 dB at tt
+against 25.8 dB from cg. signoff/crossings.toml passes at seven crossings,
+and the note Crossing corners records the longer benches there. The offset before and after trim is
+compared in one state in the note Offset before and after trim: at tt and ss_1v08_85C the trimmed
+outputs are below the code-32 outputs with the LO held and in reception, although in reception the
+offset that the running LO adds is the larger part of what is left. The model, the logic's bench,
+reset test and flow, and their planted faults are not built yet and stand in `signoff/pending`.
 
 ## Running it
 
@@ -84,4 +130,55 @@ yet, and every part not built yet, stands in `signoff/pending` with its reason a
 
 ## Benches and CPU
 
-@CPU@
+Each run is one ngspice thread. The minutes below are measured from the same run as the results,
+as the time from each run's deck being written to its last log line (`tools/bench_cpu.py`). The
+four configurations ran side by side on 8 cores, and for its first 15 minutes the machine also ran
+another 8 simulations of ours, so these are wall minutes of runs that shared the cores and are
+higher than the CPU time the runs would take alone.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| cal | 64 | 187.7 | 4.1 |
+| cg | 8 | 178.4 | 27.0 |
+| hold | 4 | 11.3 | 3.1 |
+| iip3 | 1 | 26.7 | 26.7 |
+| nf | 4 | 0.3 | 0.1 |
+| npath | 1 | 13.0 | 13.0 |
+| phase | 30 | 37.6 | 1.6 |
+| power | 1 | 1.6 | 1.6 |
+| rej | 1 | 25.3 | 25.3 |
+| rx | 1 | 37.6 | 37.6 |
+| stab | 4 | 0.2 | 0.1 |
+| startup | 4 | 0.6 | 0.2 |
+| all | 123 | 520.3 | |
+
+| Bench | Simulated time a run |
+|---|---|
+| cg | 0.8 us with the LO running |
+| rej | 1.15 us with the LO running |
+| iip3 | 1.1 us |
+| rx | 1.6 us of calibration with CLK2X stopped, then 0.8 us with it |
+| cal | search: 1.62 us of leemix with the LO held; reception: 3 ns held at code 32, then 2 ns held and 100 ns of rx_analog with the LO running, both without event-driven instances |
+| hold | 10 ns, six phase_gen and mixer pairs |
+| power | 50 ns |
+| npath | 0.6 us (phase_gen, mixer and both amplifiers) |
+| phase | 20 ns (phase_gen and mixer) |
+| nf, stab | AC and noise analyses, no transient |
+| startup | 11 us with no clock |
+
+The whole of `.ci/run` took 92 minutes on 8 cores (05:58 to 07:30), and the leemix runs add up to
+520 wall minutes, against the aim of 240 CPU minutes and the ceiling of 450 CPU minutes and 70
+minutes, so ci_cpu_minutes stands in `signoff/pending`. Two things in that run are not the design's:
+the first 15 minutes shared the cores with 8 other simulations, which is most of why the eight cg
+runs took up to 27 minutes each where one-off runs took 10 to 17, and signoff starts the benches in
+the order of the locked rows, so rx (38 minutes) starts after the 64 cal runs and ends the run alone.
+No run of the whole on a quiet machine was made in this session.
+
+What was done for the time since the first cut:
+- The cal bench runs the search with cal_sar and the reception of rx_analog in separate decks that
+  draw the same mismatch (draw_check_uv), so only the 1.6 us search carries the event-driven
+  instance, and the search deck has a 4 ns step limit. Reception is 100 ns instead of 200 ns.
+- The mixer's MIM array is 72 units of 30u x 75u instead of 180 of 30u x 30u, because each kit MIM
+  device brings an internal node and a series resistor into the extracted netlist.
+- The hold bench runs with a 4 ps step limit.
+- The configurations run side by side in `make test`.
