@@ -157,7 +157,8 @@ Each case below names the bench, run or test that covers it, or the later part t
      - minor
      - rx now steps the tone 300 and 550 ns after release and averages the last 100 ns of each step,
        as cg does.
-     - rx at tt (power_up_sequence) against cg at tt
+     - rx at tt (power_up_sequence) against cg at tt: 25.68 and 25.80 dB in the clean-clone run of
+       commit a3f0623, extracted core
    * - C4
      - HOLD was never shown with CLK2X running, though the chip's clock runs during calibration and
        HOLD falls at any phase of it.
@@ -166,7 +167,8 @@ Each case below names the bench, run or test that covers it, or the later part t
        either side of each CLK2X edge and 60 and 90 ps after a falling edge. The last two found a divider
        lock (Design failures, "Divider locks when HOLD falls just after a CLK2X falling edge"), which the
        static keepers and a stronger hold_b removed.
-     - hold at every corner (hold_release), on the extracted core
+     - hold at every corner (hold_release), on the extracted core: no error at the four corners in the
+       clean-clone run of commit a3f0623
    * - R3.1
      - The untrimmed offset is read with the LO held and the trimmed one in reception, so they cannot
        be compared, and the trim was budgeted for a raw offset about ten times the measured one.
