@@ -58,11 +58,15 @@ def failures(record):
     return {case.name: case.failures for case in hold.check_record(record, VDD, PERIOD)}
 
 
-def figures(tmp_path, monkeypatch, capsys, record):
-    write(tmp_path / "hold.dat", record)
+def signoff_env(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def figures(tmp_path, monkeypatch, capsys, record):
+    write(tmp_path / "hold.dat", record)
+    signoff_env(tmp_path, monkeypatch)
     assert hold.main(["hold.dat"]) == 0
     out = capsys.readouterr().out
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
@@ -185,9 +189,7 @@ def test_command_prints_errors(tmp_path, monkeypatch, capsys):
 
 
 def test_command_fails_on_missing_record(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    signoff_env(tmp_path, monkeypatch)
     assert hold.main(["hold.dat"]) == 1
     assert "no such file" in capsys.readouterr().err
 
@@ -197,9 +199,7 @@ def test_command_fails_on_garbled_record(tmp_path, monkeypatch, capsys):
     lines = (tmp_path / "hold.dat").read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 3)
     (tmp_path / "hold.dat").write_text("\n".join(lines) + "\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    signoff_env(tmp_path, monkeypatch)
     assert hold.main(["hold.dat"]) == 1
     assert "not a number" in capsys.readouterr().err
 
@@ -208,8 +208,6 @@ def test_command_fails_on_missing_column(tmp_path, monkeypatch, capsys):
     record = good_record()
     del record["hold_fall_before"]
     write(tmp_path / "hold.dat", record)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    signoff_env(tmp_path, monkeypatch)
     assert hold.main(["hold.dat"]) == 1
     assert "missing columns" in capsys.readouterr().err
