@@ -48,8 +48,8 @@ amplifier outputs).
 The cal bench is a command bench with three decks that include the same header, so they draw the
 same mismatch. The search runs leemix with cal_sar through d_cosim and the LO held, which gives the
 clocks, the code-32 output before the first decision and the codes found. A short held run of
-rx_analog alone at code 32 must reproduce that code-32 output (draw_check_uv, a fraction of a uV in
-every run so far). The reception deck holds rx_analog at the codes found, then releases HOLD, turns
+rx_analog alone at code 32 must reproduce that code-32 output (draw_check_uv, at most 0.33 uV over the 64
+runs of the clean-clone run of commit a3f0623). The reception deck holds rx_analog at the codes found, then releases HOLD, turns
 the LNA on and starts CLK2X together, as at DONE, and averages the outputs over the last whole LO
 periods of 50 ns after 100 ns of reception. Only the search carries an event-driven instance, which
 doubles ngspice's time points wherever it is present.
