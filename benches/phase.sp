@@ -19,11 +19,13 @@ Rbb90 bb90 vcm 500
 Rbb180 bb180 vcm 500
 Rbb270 bb270 vcm 500
 
+* 16 ns: the 8 periods that meas.phase reads start 2.5 LO periods after CLK2X does. The 5 ps step
+* cap on 30 ps edges read the error within 0.01 degree of a 2 ps cap over 20 ns (two samples at tt).
 .control
 set wr_singlescale
 set wr_vecnames
 save v(lo0) v(lo90) v(lo180) v(lo270) v(xphase.clk) v(xphase.clkb)
-tran 1p 20n 0 2p
+tran 1p 16n 0 5p
 let lo0 = v(lo0)
 let lo90 = v(lo90)
 let lo180 = v(lo180)

@@ -2,8 +2,10 @@
 .include benches/leemix.inc
 
 * RF SOURCE
-* Off until the LO starts at 1.601 us, then 0.5 mV at RFIN with phase steps 300 and 550 ns later, as in cg
-Bsource source 0 V = time < 1.601u ? 0 : 1m * cos(2*pi*flo*time + (time < 1.901u ? 0 : (time < 2.151u ? pi/2 : pi)))
+* Off until the LO starts at 1.601 us, then 0.5 mV at RFIN, stepped from 0 to 180 degrees 300 ns later.
+* The steps last as long as cg's; two steps read the wanted part plus the image, within 0.3 dB of
+* the wanted part while the sideband ratio is above 30 dB (37.5 dB at tt in cg).
+Bsource source 0 V = time < 1.601u ? 0 : 1m * cos(2*pi*flo*time + (time < 1.901u ? 0 : pi))
 Rsource source block 50
 Cblock block rfin 100p
 
@@ -11,7 +13,7 @@ Cblock block rfin 100p
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(outip) v(outin) v(outqp) v(outqn) v(done)
-tran 1n 2.401u 0 4n
+tran 1n 2.151u 0 4n
 let rfin = v(rfin)
 let outi = v(outip) - v(outin)
 let outq = v(outqp) - v(outqn)

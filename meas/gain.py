@@ -1,4 +1,9 @@
-"""Conversion gain, sideband ratio and 20 MHz rejection from a phase-stepped tone at the LO."""
+"""Conversion gain, sideband ratio and 20 MHz rejection from a phase-stepped tone at the LO.
+
+Three steps (0, 90 and 180 degrees) separate the offset, the wanted part and the image. Two steps
+(0 and 180 degrees) separate the offset from the wanted part plus the image at 0 degrees, which
+reads the gain to within the image ratio (0.3 dB at a 30 dB sideband ratio) in a shorter record.
+"""
 import argparse
 import math
 import os
@@ -17,7 +22,13 @@ def solve_steps(z0, z90, z180):
     return offset, (plus + minus) / 2, (plus - minus) / 2
 
 
-def step_figures(record, flo, ends, span):
+def solve_two_steps(z0, z180):
+    """Offset o and wanted plus image a + b of I + jQ = o + a exp(j theta) + b exp(-j theta), theta = 0 and 180 degrees."""
+    return (z0 + z180) / 2, (z0 - z180) / 2
+
+
+def step_outputs(record, flo, ends, span):
+    """I + jQ averaged over whole LO periods before each end, and the mean RFIN amplitude."""
     time = record["time"]
     baseband = record["outi"] + 1j * record["outq"]
     outputs, amplitudes = [], []
@@ -25,11 +36,23 @@ def step_figures(record, flo, ends, span):
         start = whole_periods(end, flo, span)
         outputs.append(average(time, baseband.real, start, end) + 1j * average(time, baseband.imag, start, end))
         amplitudes.append(abs(phasor(time, record["rfin"], flo, start, end)))
-    offset, wanted, image = solve_steps(*outputs)
     rfin = float(np.mean(amplitudes))
     if not rfin > 0:
         raise MeasurementError("no tone at RFIN")
+    return outputs, rfin
+
+
+def step_figures(record, flo, ends, span):
+    outputs, rfin = step_outputs(record, flo, ends, span)
+    offset, wanted, image = solve_steps(*outputs)
     return abs(wanted) / rfin, abs(wanted) / abs(image), rfin, offset
+
+
+def two_step_gain(record, flo, ends, span):
+    """Gain of the wanted part plus the image, and the offset, from steps at 0 and 180 degrees."""
+    outputs, rfin = step_outputs(record, flo, ends, span)
+    offset, both = solve_two_steps(*outputs)
+    return abs(both) / rfin, rfin, offset
 
 
 def offset_tone_gain(record, flo, offset_frequency, start, stop):
@@ -45,7 +68,7 @@ def offset_tone_gain(record, flo, offset_frequency, start, stop):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record")
-    parser.add_argument("--ends", required=True, help="end times of the 0, 90 and 180 degree steps, s")
+    parser.add_argument("--ends", required=True, help="end times of the 0, 90 and 180 degree steps, or of the 0 and 180 degree steps, s")
     parser.add_argument("--span", type=float, required=True, help="averaging span before each end, s")
     parser.add_argument("--offset-tone", type=float, help="offset of the second tone from the LO, Hz")
     parser.add_argument("--offset-window", help="start:stop of the second tone's record, s")
@@ -54,9 +77,15 @@ def main(argv=None):
     try:
         flo = env_float("SIGNOFF_FLO")
         ends = [float(value) for value in args.ends.split(",")]
-        if len(ends) != 3:
-            raise MeasurementError("three step ends are needed")
+        if len(ends) not in (2, 3):
+            raise MeasurementError("two or three step ends are needed")
         record = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record), ["time", "rfin", "outi", "outq"])
+        if len(ends) == 2:
+            if args.offset_tone is not None or args.figures.split(",") != ["gain_db"]:
+                raise MeasurementError("two steps give gain_db alone")
+            gain, rfin, offset = two_step_gain(record, flo, ends, args.span)
+            report(gain_db=db(gain))
+            return 0
         gain, sideband, rfin, offset = step_figures(record, flo, ends, args.span)
         if args.offset_tone is None:
             figures = {"gain_db": db(gain), "sideband_db": db(sideband), "rfin_mv": 1e3 * rfin}

@@ -14,9 +14,13 @@ def write(path, columns):
 
 
 def stepped_tone(flo, amplitude, offset, wanted, image, ends, step=5e-12):
-    """RFIN and I, Q for a tone at the LO stepped through 0, 90 and 180 degrees."""
-    time = np.arange(0.0, ends[-1] + step / 2, step)
-    theta = np.select([time < ends[0], time < ends[1]], [0.0, math.pi / 2], math.pi)
+    """RFIN and I, Q for a tone at the LO stepped through 0, 90 and 180 degrees, or through 0 and
+    180 degrees where two ends are given."""
+    time = np.linspace(0.0, ends[-1], round(ends[-1] / step) + 1)
+    if len(ends) == 2:
+        theta = np.where(time < ends[0], 0.0, math.pi)
+    else:
+        theta = np.select([time < ends[0], time < ends[1]], [0.0, math.pi / 2], math.pi)
     rfin = amplitude * np.cos(2 * math.pi * flo * time + theta)
     baseband = offset + wanted * np.exp(1j * theta) + image * np.exp(-1j * theta)
     return {"time": time, "rfin": rfin, "outi": baseband.real, "outq": baseband.imag}

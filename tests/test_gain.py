@@ -37,6 +37,52 @@ def test_swapped_sign_reads_as_image():
     assert sideband < 0.1
 
 
+TWO_ENDS = [300e-9, 550e-9]
+
+
+def test_two_steps_known_answer():
+    wanted, image = 0.010 * cmath.exp(0.3j), 0.0005 * cmath.exp(2.0j)
+    record = stepped_tone(FLO, 0.5e-3, 0.05 - 0.03j, wanted, image, TWO_ENDS)
+    value, rfin, offset = gain.two_step_gain(record, FLO, TWO_ENDS, 100e-9)
+    assert value == pytest.approx(abs(wanted + image) / 0.5e-3, rel=0.01)
+    assert value == pytest.approx(20.0, rel=0.05)
+    assert rfin == pytest.approx(0.5e-3, rel=0.01)
+    assert offset == pytest.approx(0.05 - 0.03j, abs=1e-5)
+
+
+def test_two_steps_ends_in_either_order_swap_the_sign_alone():
+    record = stepped_tone(FLO, 0.5e-3, 0.004, 0.010, 0.0, TWO_ENDS)
+    outputs, _ = gain.step_outputs(record, FLO, TWO_ENDS, 100e-9)
+    assert gain.solve_two_steps(*outputs)[1] == pytest.approx(0.010, rel=0.01)
+    assert gain.solve_two_steps(*reversed(outputs))[1] == pytest.approx(-0.010, rel=0.01)
+
+
+def test_two_step_command_prints_gain_alone(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "rx.dat", stepped_tone(FLO, 0.5e-3, 0.002, 0.01, 0.0, TWO_ENDS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert gain.main(["rx.dat", "--ends", "300e-9,550e-9", "--span", "100e-9", "--figures", "gain_db"]) == 0
+    out = capsys.readouterr().out
+    assert "gain_db = 26.0" in out
+    assert "sideband_db" not in out
+
+
+def test_two_step_command_refuses_sideband_and_rejection(tmp_path, monkeypatch):
+    write(tmp_path / "rx.dat", stepped_tone(FLO, 0.5e-3, 0.002, 0.01, 0.0, TWO_ENDS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert gain.main(["rx.dat", "--ends", "300e-9,550e-9", "--span", "100e-9"]) == 1
+    assert gain.main(["rx.dat", "--ends", "300e-9,550e-9", "--span", "100e-9", "--figures", "gain_db",
+                      "--offset-tone", "20e6", "--offset-window", "400e-9:550e-9"]) == 1
+
+
+def test_command_refuses_four_ends(tmp_path, monkeypatch):
+    write(tmp_path / "cg.dat", stepped_tone(FLO, 0.5e-3, 0.0, 0.01, 0.0001, ENDS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    assert gain.main(["cg.dat", "--ends", "200e-9,300e-9,550e-9,800e-9", "--span", "100e-9"]) == 1
+
+
 def test_offset_tone_rejection():
     time = np.arange(0, 400e-9 + 2.5e-12, 5e-12)
     rfin = 1e-3 * np.cos(2 * np.pi * (FLO + 20e6) * time)
