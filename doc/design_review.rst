@@ -155,10 +155,13 @@ Each case below names the bench, run or test that covers it, or the later part t
      - The power-up sequence read 23.8 dB against 25.9 dB from cg at tt, because its phase steps were
        200 ns long and the first began at release.
      - minor
-     - rx now steps the tone 300 and 550 ns after release and averages the last 100 ns of each step,
-       as cg does.
-     - rx at tt (power_up_sequence) against cg at tt: 25.68 and 25.80 dB in the clean-clone run of
-       commit a3f0623, extracted core
+     - rx now holds the tone 300 ns after release before its first step and averages the last 100 ns
+       of each step, as cg does. Since then it steps from 0 to 180 degrees only, which reads the
+       wanted part plus the image (within 0.3 dB while the sideband ratio is above 30 dB) in 550 ns
+       of reception instead of 800 ns: 25.63 dB against 25.68 dB from three steps at tt in one-off
+       `signoff sim` runs on the same netlists.
+     - rx at tt (power_up_sequence) against cg at tt: 25.63 and 25.80 dB in the clean-clone run of
+       commit 02339c3, extracted core
    * - C4
      - HOLD was never shown with CLK2X running, though the chip's clock runs during calibration and
        HOLD falls at any phase of it.
@@ -168,7 +171,7 @@ Each case below names the bench, run or test that covers it, or the later part t
        lock (Design failures, "Divider locks when HOLD falls just after a CLK2X falling edge"), which the
        static keepers and a stronger hold_b removed.
      - hold at every corner (hold_release), on the extracted core: no error at the four corners in the
-       clean-clone run of commit a3f0623
+       clean-clone runs of commits a3f0623 and 02339c3
    * - R3.1
      - The untrimmed offset is read with the LO held and the trimmed one in reception, so they cannot
        be compared, and the trim was budgeted for a raw offset about ten times the measured one.
@@ -193,8 +196,11 @@ Each case below names the bench, run or test that covers it, or the later part t
      - The CPU ceiling had no margin for the drawn core and the model.
      - serious
      - The cal bench runs the search with cal_sar and the reception of rx_analog in separate decks that
-       draw the same mismatch, so only the short search carries the event-driven logic.
-     - CPU table in the README, from the clean-clone run
+       draw the same mismatch, so only the short search carries the event-driven logic. rx reads its
+       gain from two phase steps, and the phase bench records 16 ns with a 5 ps step cap.
+     - CPU table in the README, from the clean-clone run of commit 02339c3: 48 minutes on 8 cores and
+       304 CPU minutes for the whole of .ci/run, which leaves 146 CPU minutes and 22 minutes under
+       the ceiling for the model and the logic; still above the aim of 240 (ci_cpu_minutes pending)
    * - R3.5
      - The LNA fault aimed at noise_figure moves no figure of the model.
      - minor

@@ -23,7 +23,7 @@ CALCLK, RST_N ─[cal_sar]─ DAC_I, DAC_Q ─[cal_dac I, Q]─ bb_amp first-sta
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit a3f0623, with `signoff run
+The figures below come from one clean-clone run of `.ci/run` on commit 02339c3, with `signoff run
 signoff/leemix.toml` (the other configurations ran beside it). The phase generator and the mixer
 are simulated from their extracted layouts, with capacitance only, wherever a bench uses them, and
 every other block from its schematic. signoff marks a row "on the schematic" when any block of its
@@ -36,7 +36,7 @@ change documents only.
 | Conversion gain, tone at the LO, RSS of I and Q, phase generator and mixer extracted | at least 18 | 23.058 | dB | ss_1v08_85C flo=863000000.0 | 23.058 | 26.656 | met on the schematic |
 | Gain at the LO over gain at 20 MHz offset | at least 15 | 20.754 | dB | tt_1v20_27C flo=928000000.0 | 20.754 | 20.754 | met on the schematic |
 | DSB noise figure, estimate from .noise of LNA and baseband amplifier with 25% folding | at most 8 | 6.9793 | dB | ss_1v08_85C flo=928000000.0 | 4.309 | 6.9793 | met on the schematic |
-| I/Q phase error from the LO phase edges at 928 MHz, mean +/- 3 sigma, extracted | at least -2, at most 2 | 1.6297 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.97072 | 1.6297 | met |
+| I/Q phase error from the LO phase edges at 928 MHz, mean +/- 3 sigma, extracted | at least -2, at most 2 | 1.6173 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.97052 | 1.6173 | met |
 | I differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 | 3.7523 | mV | ff_1v32_m40C, 3sigma of 16 samples | -2.818 | 3.7523 | met on the schematic |
 | Q differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 | -6.4471 | mV | ff_1v32_m40C, 3sigma of 16 samples | -6.4471 | 3.6056 | met on the schematic |
 | Calibration clocks from reset release to done, every sample | at most 16 | 15 | cycles | tt_1v20_27C sample 1 | 15 | 15 | met on the schematic |
@@ -44,7 +44,7 @@ change documents only.
 | I differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit | -2.7354 | mV | tt_1v20_27C, 3sigma of 16 samples | -2.8445 | 3.4201 | measured on the schematic (stretch) |
 | Q differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit | -3.6075 | mV | tt_1v20_27C, 3sigma of 16 samples | -3.6075 | 3.8119 | measured on the schematic (stretch) |
 | Out-of-band IIP3, tones at 20 and 39 MHz offset | at least -10 | 1.2456 | dBm | tt_1v20_27C flo=928000000.0 | 1.2456 | 1.2456 | met on the schematic (stretch) |
-| Reset, calibration and reception in one run: conversion gain after calibration | at least 18 | 25.681 | dB | tt_1v20_27C flo=928000000.0 | 25.681 | 25.681 | met on the schematic |
+| Reset, calibration and reception in one run: conversion gain after calibration | at least 18 | 25.627 | dB | tt_1v20_27C flo=928000000.0 | 25.627 | 25.627 | met on the schematic |
 | Wanted over image sideband of I + jQ for a tone at the LO | at least 20 | 27.929 | dB | ss_1v08_m40C flo=863000000.0 | 27.929 | 48.944 | met on the schematic |
 | Baseband amplifier differential loop phase margin | at least 45 | 60.566 | deg | ff_1v32_m40C | 60.566 | 71.267 | met on the schematic |
 | Baseband amplifier common-mode loop phase margin | at least 45 | 55.966 | deg | ff_1v32_m40C | 55.966 | 59.02 | met on the schematic |
@@ -63,7 +63,7 @@ change documents only.
 | DSB noise figure at 10 kHz, the low edge of the channel, estimate from .noise | at most 8 | 11.636 | dB | ss_1v08_85C flo=928000000.0 | 7.0377 | 11.636 | missed on the schematic (stretch) |
 
 The conversion gain is 23.1 dB at its worst corner (ss_1v08_85C) with the core extracted, where the
-first cut lost its common mode and gave 7.5 dB, and the power-up sequence gives 25.7 dB at tt
+first cut lost its common mode and gave 7.5 dB, and the power-up sequence gives 25.6 dB at tt
 against 25.8 dB from cg. signoff/crossings.toml passes at seven crossings,
 and the note Crossing corners records the longer benches there. The offset before and after trim is
 compared in one state in the note Offset before and after trim: at tt and ss_1v08_85C the trimmed
@@ -132,47 +132,48 @@ yet, and every part not built yet, stands in `signoff/pending` with its reason a
 
 Each run is one ngspice thread. The minutes below are measured from the same run as the results,
 as the time from each run's deck being written to its last log line (`tools/bench_cpu.py`). The
-four configurations ran side by side on 8 cores, and for its first 15 minutes the machine also ran
-another 8 simulations of ours, so these are wall minutes of runs that shared the cores and are
-higher than the CPU time the runs would take alone.
+four configurations ran side by side on 8 cores with nothing else on the machine, so these are wall
+minutes of runs that shared the 8 cores among at most 8 leemix runs and the small configurations'
+runs; on this machine eight ngspice runs side by side each took about 10% longer than one alone
+(a one-off check on a 60 ns slice of cg).
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| cal | 64 | 187.7 | 4.1 |
-| cg | 8 | 178.4 | 27.0 |
-| hold | 4 | 11.3 | 3.1 |
-| iip3 | 1 | 26.7 | 26.7 |
-| nf | 4 | 0.3 | 0.1 |
-| npath | 1 | 13.0 | 13.0 |
-| phase | 30 | 37.6 | 1.6 |
-| power | 1 | 1.6 | 1.6 |
-| rej | 1 | 25.3 | 25.3 |
-| rx | 1 | 37.6 | 37.6 |
-| stab | 4 | 0.2 | 0.1 |
-| startup | 4 | 0.6 | 0.2 |
-| all | 123 | 520.3 | |
+| cal | 64 | 135.1 | 2.7 |
+| cg | 8 | 88.8 | 14.2 |
+| hold | 4 | 8.3 | 2.3 |
+| iip3 | 1 | 16.1 | 16.1 |
+| nf | 4 | 0.2 | 0.1 |
+| npath | 1 | 7.7 | 7.7 |
+| phase | 30 | 10.9 | 0.4 |
+| power | 1 | 1.4 | 1.4 |
+| rej | 1 | 18.1 | 18.1 |
+| rx | 1 | 16.2 | 16.2 |
+| stab | 4 | 0.2 | 0.0 |
+| startup | 4 | 0.5 | 0.1 |
+| all | 123 | 303.6 | |
 
 | Bench | Simulated time a run |
 |---|---|
 | cg | 0.8 us with the LO running |
 | rej | 1.15 us with the LO running |
 | iip3 | 1.1 us |
-| rx | 1.6 us of calibration with CLK2X stopped, then 0.8 us with it |
+| rx | 1.6 us of calibration with CLK2X stopped, then 0.55 us with it (two phase steps) |
 | cal | search: 1.62 us of leemix with the LO held; reception: 3 ns held at code 32, then 2 ns held and 100 ns of rx_analog with the LO running, both without event-driven instances |
 | hold | 10 ns, six phase_gen and mixer pairs |
 | power | 50 ns |
 | npath | 0.6 us (phase_gen, mixer and both amplifiers) |
-| phase | 20 ns (phase_gen and mixer) |
+| phase | 16 ns (phase_gen and mixer) |
 | nf, stab | AC and noise analyses, no transient |
 | startup | 11 us with no clock |
 
-The whole of `.ci/run` took 92 minutes on 8 cores (05:58 to 07:30), and the leemix runs add up to
-520 wall minutes, against the aim of 240 CPU minutes and the ceiling of 450 CPU minutes and 70
-minutes, so ci_cpu_minutes stands in `signoff/pending`. Two things in that run are not the design's:
-the first 15 minutes shared the cores with 8 other simulations, which is most of why the eight cg
-runs took up to 27 minutes each where one-off runs took 10 to 17, and signoff starts the benches in
-the order of the locked rows, so rx (38 minutes) starts after the 64 cal runs and ends the run alone.
-No run of the whole on a quiet machine was made in this session.
+The whole of `.ci/run` took 48 minutes on 8 cores (11:26 to 12:14 UTC, 2026-12-20), and
+`/usr/bin/time` around it counted 304 CPU minutes (18,147 s user and 77 s system, every
+configuration, the build and the tests), within the ceiling of 450 CPU minutes and 70 minutes but
+above the aim of 240 CPU minutes, so ci_cpu_minutes stands in `signoff/pending` with that figure.
+signoff starts the runs in the order of the locked rows, so rx and iip3 start once the 64 cal runs
+have been handed out, 32 minutes into the run, and end it 16 minutes later. The cal bench is the
+largest share (135 minutes), mostly its 100 ns receptions with the LO running.
 
 What was done for the time since the first cut:
 - The cal bench runs the search with cal_sar and the reception of rx_analog in separate decks that
@@ -181,4 +182,10 @@ What was done for the time since the first cut:
 - The mixer's MIM array is 72 units of 30u x 75u instead of 180 of 30u x 30u, because each kit MIM
   device brings an internal node and a series resistor into the extracted netlist.
 - The hold bench runs with a 4 ps step limit.
+- rx reads its gain from two phase steps (0 and 180 degrees) instead of three, 550 ns of reception
+  instead of 800 ns, which took it from 23.2 to 13.8 minutes at tt in one-off runs. rx starts after
+  the 64 cal runs, so its length is most of the run's tail.
+- The phase bench records 16 ns with a 5 ps step cap instead of 20 ns with 2 ps: 17 s a sample
+  instead of 45 s in one-off runs, with each sample's I/Q error within 0.01 degree (two samples at
+  tt). Over the 30 samples in CI the mean plus 3 sigma moved from 1.630 to 1.617 degrees.
 - The configurations run side by side in `make test`.

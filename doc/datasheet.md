@@ -32,7 +32,7 @@ schematics. Noise figures are estimates from .noise, because ngspice has no peri
 
 ## Main figures
 
-From the clean-clone run of `.ci/run` on commit a3f0623 (the README has every row). phase_gen and
+From the clean-clone run of `.ci/run` on commit 02339c3 (the README has every row). phase_gen and
 the mixer are extracted in every bench that uses them; the other blocks are schematics.
 
 | Row | Specification | tt_1v20_27C | Worst corner |
@@ -41,13 +41,13 @@ the mixer are extracted in every bench that uses them; the other blocks are sche
 | Wanted over image sideband | at least 20 dB | 37.5 dB (928 MHz) | 27.9 dB at ss_1v08_m40C, 863 MHz |
 | Rejection at 20 MHz offset | at least 15 dB | 20.8 dB | tt only |
 | DSB noise figure, 10 kHz to 500 kHz channel (estimate) | at most 8 dB | 5.3 dB | 7.0 dB at ss_1v08_85C |
-| I/Q phase error, mean plus 3 sigma of 30 samples | within 2 degrees | 1.63 degrees | tt only |
+| I/Q phase error, mean plus 3 sigma of 30 samples | within 2 degrees | 1.62 degrees | tt only |
 | Offset after calibration, mean plus 3 sigma of 16 samples | within 15 mV | see the README | -6.4 mV (Q) at ff_1v32_m40C |
 | Offset at code 32, held, mean plus 3 sigma (reported) | no limit | 3.4 mV (I), 3.8 mV (Q) | |
 | Calibration clocks | at most 16 | 15 | 15 in every sample |
 | Supply power, LO at 928 MHz | at most 14 mW | 11.3 mW | tt only |
 | Out-of-band IIP3, 20 and 39 MHz offset (stretch) | at least -10 dBm | 1.2 dBm | tt only |
-| Power-up sequence, gain after calibration | at least 18 dB | 25.7 dB | tt only |
+| Power-up sequence, gain after calibration | at least 18 dB | 25.6 dB | tt only |
 | Stability margins, differential, common mode, LNA | at least 45 degrees | | 60.6, 56.0 and 124.8 degrees |
 | Common mode after a slow supply ramp | within 50 mV | | 17.9 mV at ss_1v08_m40C |
 
