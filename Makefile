@@ -74,7 +74,7 @@ check-meas:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, so the small ones finish within the long one; each log is
-# printed once all have ended.
+# printed once all have ended, then the list of open items.
 signoff: all
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
@@ -84,7 +84,8 @@ signoff: all
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/signoff-$$name.log; \
 	  [ "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
-	done; exit $$status
+	done; \
+	printf '\nOpen items (signoff/pending):\n'; cat signoff/pending; exit $$status
 
 test: all check-schematics check-meas signoff
 

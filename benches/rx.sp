@@ -4,7 +4,8 @@
 * RF SOURCE
 * Off until the LO starts at 1.601 us, then 0.5 mV at RFIN, stepped from 0 to 180 degrees 300 ns later.
 * The steps last as long as cg's; two steps read the wanted part plus the image, within 0.3 dB of
-* the wanted part while the sideband ratio is above 30 dB (37.5 dB at tt in cg).
+* the wanted part while the sideband ratio is above 30 dB (cg at tt read 37.5 dB in the clean-clone
+* run of commit 02339c3, extracted core).
 Bsource source 0 V = time < 1.601u ? 0 : 1m * cos(2*pi*flo*time + (time < 1.901u ? 0 : pi))
 Rsource source block 50
 Cblock block rfin 100p

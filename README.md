@@ -29,7 +29,7 @@ are simulated from their extracted layouts, with capacitance only, wherever a be
 every other block from its schematic. signoff marks a row "on the schematic" when any block of its
 bench is a schematic, which is every row here but those of the phase and hold benches. Noise
 figures are estimates from .noise, because ngspice has no periodic noise analysis. Later commits
-change documents only.
+change only documents, a comment in the rx deck and the printing of `signoff/pending` at the end of `make signoff`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -159,3 +159,14 @@ Each failure met while building the first cut, with its cause and fix. Runs name
   instance doubles the analog time points, and the extracted core adds a little more.
 - Fix: the bench allows 90 minutes. The next run took 55 minutes on the same loaded machine and gave
   25.78 dB, against 25.78 dB from cg at tt on the same netlists.
+
+## CI over its time ceiling
+- Seen: the clean-clone .ci/run of commit a3f0623 took 92 minutes on 8 cores, against a ceiling of
+  70 minutes.
+- Cause: signoff hands out the runs in the order of the locked rows, so rx, the longest single run
+  (23 minutes in a one-off run at tt, 0.8 us of reception with the event-driven logic present), started only
+  after the 64 cal runs and ended the run alone. The phase bench's 30 samples used a 2 ps step cap
+  over 20 ns. The first 15 minutes of that run also shared the cores with 8 other simulations.
+- Fix: rx reads its gain from two phase steps (0 and 180 degrees), 550 ns of reception, 14 minutes;
+  the phase bench records 16 ns with a 5 ps cap. The clean-clone .ci/run of commit 02339c3, with
+  nothing else on the machine, took 48 minutes and 304 CPU minutes.
