@@ -7,6 +7,7 @@ search's own code-32 output, and one held at the codes found and then released i
 """
 import argparse
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -86,12 +87,21 @@ def reception_deck(code_i, code_q, select_q, release, flo, stop, record):
     return head + body
 
 
-def run_search(root):
+def search_model(root, folder):
+    """The d_cosim model of cal_sar, with the compiled image copied into the run folder.
+
+    ngspice lowers the case of the model's strings, so the image is named by a relative path of
+    lower-case letters, as signoff does for decks, whatever the case of the project's path.
+    """
     image = os.path.join(root, "build", "rtl", "cal_sar.vvp")
     if not os.path.isfile(image):
         raise MeasurementError(f"{image}: no such file, run make rtl")
-    model = f'.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["{image}"]\n'
-    body = model + open(os.path.join("benches", "cal_search.cir")).read()
+    shutil.copyfile(image, os.path.join(folder, "cal_sar.vvp"))
+    return '.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["./cal_sar.vvp"]\n'
+
+
+def run_search(root):
+    body = search_model(root, spice.workdir()) + open(os.path.join("benches", "cal_search.cir")).read()
     includes = [os.path.join(root, "spice", "rx_analog.spice"), os.path.join(root, "spice", "leemix.spice")]
     _, folder = spice.run("cal_search", body, includes)
     return load(os.path.join(folder, "cal_search.dat"), ["time", "rst", "calclk", "done", "outi", "outq"] + BITS)

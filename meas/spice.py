@@ -28,6 +28,13 @@ def spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
+def failed(code, text):
+    """Whether an ngspice run failed, from its exit code and log. A d_cosim image that Icarus cannot
+    open is only a warning to ngspice, which then runs on with no logic, so that warning fails too."""
+    return code != 0 or bool(re.search(r"^(Error|ERROR)|fatal error|no convergence|Timestep too small"
+                                       r"|mismatched XSPICE/co-simulator", text, re.M))
+
+
 def run(name, body, extra_includes=()):
     """Write NAME.sp from signoff's header, netlist and body, run it, and return its printed figures."""
     folder = workdir()
@@ -46,7 +53,7 @@ def run(name, body, extra_includes=()):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = open(log).read()
-    if result.returncode != 0 or re.search(r"^(Error|ERROR)|fatal error|no convergence|Timestep too small", text, re.M):
+    if failed(result.returncode, text):
         raise MeasurementError(f"ngspice failed on {name}, see {log}")
     figures = {}
     for match in re.finditer(rf"^(\w+)\s*=\s*({NUMBER})\s*$", text, re.M):

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from meas import cal
+from meas.waves import MeasurementError
 
 VDD = 1.2
 FLO = 928e6
@@ -112,3 +113,20 @@ def test_command_fails_without_signoff_header(tmp_path, monkeypatch):
 def test_command_fails_without_vdd(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert cal.main(["--flo", str(FLO)]) == 1
+
+
+def test_search_model_copies_the_image_under_a_lower_case_name(tmp_path, monkeypatch):
+    root = tmp_path / "Project_W7qUT"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "cal_sar.vvp").write_bytes(b"#! image\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    model = cal.search_model(str(root), str(folder))
+    assert (folder / "cal_sar.vvp").read_bytes() == b"#! image\n"
+    assert 'sim_args=["./cal_sar.vvp"]' in model
+    assert model == model.lower()
+
+
+def test_search_model_fails_without_the_image(tmp_path):
+    with pytest.raises(MeasurementError):
+        cal.search_model(str(tmp_path), str(tmp_path))

@@ -170,3 +170,14 @@ Each failure met while building the first cut, with its cause and fix. Runs name
 - Fix: rx reads its gain from two phase steps (0 and 180 degrees), 550 ns of reception, 14 minutes;
   the phase bench records 16 ns with a 5 ps cap. The clean-clone .ci/run of commit 02339c3, with
   nothing else on the machine, took 48 minutes and 304 CPU minutes.
+
+## Calibration never finished from a clone in a folder with capital letters
+- Seen: a fresh clone under a `mktemp -d` folder (/tmp/tmp.W7qUT6fkpg) failed every cal run with
+  "DONE never rises"; every earlier run had been made under folders of lower-case names.
+- Cause: ngspice lowers the case of a model's strings, so the d_cosim model that meas/cal.py wrote
+  with the absolute path of build/rtl/cal_sar.vvp named a file that did not exist. Icarus could not
+  open it, and ngspice only warned about the co-simulator's missing ports and ran on with no logic.
+  The rx bench was not hit, because signoff copies a deck's $ROOT files into the run folder.
+- Fix: meas/cal.py copies the image into the run folder and names it ./cal_sar.vvp, and an ngspice
+  log with that warning now fails the run (meas/spice.py, with tests). A one-off cal run at tt from
+  a folder with capital letters gave the same codes and offsets as before in both samples.
