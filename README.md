@@ -31,8 +31,9 @@ bench is a schematic, which is every row here but those of the phase and hold be
 figures are estimates from .noise, because ngspice has no periodic noise analysis. Later commits
 change only documents, a comment in the rx deck, the printing of `signoff/pending` at the end of
 `make signoff`, and the way meas/cal.py names the logic's compiled image (Design failures,
-"Calibration never finished from a clone in a folder with capital letters")). The fresh-clone `.ci/run` of commit d6dc469, under a
-folder with capital letters, gave the same table in 51 minutes and 325 CPU minutes.
+"Calibration never finished from a clone in a folder with capital letters"). The fresh-clone
+`.ci/run` of commit d6dc469, under a folder with capital letters, gave the same table in 51 minutes
+and 325 CPU minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
