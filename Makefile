@@ -12,7 +12,8 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOOPS := build/netlist/bb_amp_loop.spice build/netlist/lna_loop.spice
 
-.PHONY: all netlists rtl gds layout-images schematics check-schematics test check-meas signoff rx crossings trim-compare clean
+.PHONY: all netlists rtl gds layout-images schematics check-schematics test check-meas signoff rx crossings trim-compare \
+	model-params model-response model-calibration power-blocks clean
 
 all: netlists rtl gds
 
@@ -118,6 +119,41 @@ trim-compare: all
 	      "$$(cat build/trim_compare/commit.txt)" "$$(date -u +%Y-%m-%d)"; \
 	  $(PYTHON) tools/cal_compare.py build/trim_compare/run; } > build/trim_compare/offset_trim.md
 	mv build/trim_compare/offset_trim.md doc/offset_trim.md
+
+# RECORDS ON THE MODEL
+# Outside CI. The parameters come from the model bench's block simulations at typical, and each
+# record names the commit that made them.
+MODEL_PARAMS := build/model_records/params/spec/model_gain/tt_1v20_27C_flo_928000000.0/model_params.svh
+RECORD_COMMIT = From \`make $@\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice model rtl meas layout || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)
+MODEL_RUN = $(RECORD_COMMIT), with the parameters of the model bench's block simulations at tt_1v20_27C.
+
+model-params: all
+	rm -rf build/model_records/params
+	signoff sim signoff/leemix.toml model_gain --corner tt_1v20_27C --out build/model_records/params
+	test -f $(MODEL_PARAMS)
+
+# The 1,000 calibrations are 1,000 instances of the model in one simulation, since the offsets are parameters
+model-calibration: model-params
+	@mkdir -p doc/records
+	$(PYTHON) tools/model_calibration.py $(MODEL_PARAMS) --work build/model_records/calibration --run "$(MODEL_RUN)"
+
+model-response: model-params
+	@mkdir -p doc/records
+	$(PYTHON) tools/model_response.py $(MODEL_PARAMS) --run "$(MODEL_RUN)"
+
+# Supply power of each block at tt, from the power deck over rx_analog with one source a block.
+# Outside CI: it is a breakdown of the power row, not a row of its own.
+power-blocks: all
+	@mkdir -p build/power_blocks doc/records
+	$(PYTHON) tools/split_supplies.py spice/rx_analog.spice benches/reception.inc benches/power.sp \
+	    build/netlist/rx_analog_split.spice build/power_blocks/power_blocks.sp
+	{ cat signoff/leemix.toml; printf '\n[[bench]]\nname = "power_blocks"\ndeck = "build/power_blocks/power_blocks.sp"\n'; } \
+	    > build/power_blocks/leemix.toml
+	rm -rf build/power_blocks/run
+	signoff sim build/power_blocks/leemix.toml power_blocks --corner tt_1v20_27C --at flo=928e6 \
+	    --out build/power_blocks/run | tee build/power_blocks/run.log
+	$(PYTHON) tools/power_table.py build/power_blocks/run.log doc/records/power_blocks.md \
+	    --run "$(RECORD_COMMIT), at tt_1v20_27C and 928 MHz, phase_gen and mixer extracted, the other blocks from their schematics."
 
 clean:
 	rm -rf build spec

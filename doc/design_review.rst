@@ -61,12 +61,16 @@ Each case below names the bench, run or test that covers it, or the later part t
      - serious
      - Gain is referred to the RFIN amplitude measured at the tone. The LNA's Thevenin is taken
        with the source connected.
-     - cg prints rfin_mv. The model bench is not built yet.
+     - cg prints rfin_mv. The model bench takes the LNA's Thevenin from its pin voltage with the
+       source connected, open and into 100 ohm, and model_agreement holds it to the extracted
+       transistors within 1 dB at every corner.
    * - 8
      - A linear model with no offset, DAC or comparator gives the logic bench nothing to decide.
      - serious
      - The model carries offsets, the DAC, settling and a comparator offset.
-     - Not built yet: model and sar_bench come with the model
+     - sar_bench (logic_bench) around the model with offsets of both signs up to and beyond the DAC's
+       range. The planted fault sar_bit_stuck fails it, and tests/test_logic.py runs it with the
+       comparator output forced unknown, which fails it too.
    * - 9
      - A detoured LO wire moves the phase by only 0.1 to 0.3 degree, so that layout fault
        would not be caught.
@@ -94,7 +98,8 @@ Each case below names the bench, run or test that covers it, or the later part t
      - A reset synchroniser made the sequence 16 to 17 clocks, and no strobe preceded the first decision.
      - minor
      - 15 clocks: two synchroniser edges, a trial edge, twelve decisions, release on the last.
-     - cal.clocks at every corner. sar_reset and sar_bench are not built yet.
+     - cal.clocks at every corner. sar_reset (logic_reset) and sar_bench (logic_bench, RST_N
+       released at several CALCLK phases).
    * - 14
      - High resistors and capacitors raise Rf Cf by 21 to 38 percent, leaving 7 to 10 percent
        of a trim step at the strobe.
@@ -204,8 +209,11 @@ Each case below names the bench, run or test that covers it, or the later part t
    * - R3.5
      - The LNA fault aimed at noise_figure moves no figure of the model.
      - minor
-     - A row on the model's own gain, failed by the same patch through a second fault entry.
-     - Not built yet: comes with the model
+     - A row on the model's own gain at tt (model_gain, at least 18 dB), with a second fault entry
+       on the same patch.
+     - The two fault runs. lna_rf_fifth_noise is caught by noise_figure. lna_rf_fifth_model is
+       not: the model's gain falls from 26.1 to 21.3 dB, which moves its figure but still meets
+       18 dB, so the entry stands as a listed miss in signoff/pending.
    * - R3.6
      - The DAC's common-mode current was 11% of the first stage's branch against 5% planned.
      - minor

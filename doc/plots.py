@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots from the records of a signoff run."""
 import argparse
+import csv
 import os
 import sys
 
@@ -53,10 +54,65 @@ def calibration(search, reception, path, title, release=2e-9):
     finish(figure, axis, ("time, us", "differential output, mV"), title, path, {"loc": "upper left"})
 
 
+CORNERS = ("tt_1v20_27C", "ss_1v08_85C", "ff_1v32_m40C", "ss_1v08_m40C")
+
+
+def spec_values(spec, row):
+    """Values of one row from spec/values.csv, by the run's where text."""
+    with open(os.path.join(spec, "values.csv"), newline="") as handle:
+        found = {record["where"]: float(record["value"]) for record in csv.DictReader(handle) if record["row"] == row}
+    if not found:
+        raise ValueError(f"no values of {row} in the run")
+    return found
+
+
+def records(path):
+    """A generated CSV record, with its comment line skipped."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    return rows
+
+
+def band(spec, path, title):
+    gains = spec_values(spec, "conversion_gain")
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    for corner in CORNERS:
+        points = [(flo, gains[f"{corner} flo={flo * 1e6:.1f}"]) for flo in (863, 928)]
+        axis.plot([flo for flo, _ in points], [gain for _, gain in points], marker="o", label=corner)
+    axis.axhline(18, color="grey", linewidth=0.8, linestyle="--")
+    axis.set_ylim(16, 28)
+    finish(figure, axis, ("LO frequency, MHz", "conversion gain, dB"), title, path, {"loc": "lower right", "ncol": 2})
+
+
+def response(spec, model_csv, path, title):
+    rows = records(model_csv)
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    axis.semilogx([float(row["offset_hz"]) / 1e6 for row in rows], [float(row["gain_db"]) for row in rows],
+                  label="model, tt")
+    at_lo = spec_values(spec, "conversion_gain")["tt_1v20_27C flo=928000000.0"]
+    rejection = spec_values(spec, "rejection_20mhz")["tt_1v20_27C flo=928000000.0"]
+    axis.semilogx([float(rows[0]["offset_hz"]) / 1e6, 20], [at_lo, at_lo - rejection], "o",
+                  label="transistors, tt (cg at the LO, rej at 20 MHz)")
+    finish(figure, axis, ("offset from the LO, MHz", "gain, dB"), title, path, {"loc": "lower left"})
+
+
+def noise(spec, path, title):
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    for corner in CORNERS:
+        spot = load(os.path.join(spec, "nf", f"{corner}_flo_928000000.0", "nf_spot.dat"), ["frequency", "nf_db"])
+        axis.semilogx(spot["frequency"] / 1e3, spot["nf_db"], label=corner)
+    axis.axhline(8, color="grey", linewidth=0.8, linestyle="--")
+    finish(figure, axis, ("baseband frequency, kHz", "DSB noise figure, dB (estimate)"), title, path,
+           {"loc": "upper right", "ncol": 2})
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="build/signoff/NAME/spec of a finished run")
     parser.add_argument("--out", default="doc/img")
+    parser.add_argument("--records", default="doc/records", help="the model's records")
     args = parser.parse_args()
     spec = args.run
     tt = "tt_1v20_27C"
@@ -70,6 +126,10 @@ def main():
                 load(os.path.join(folder, "cal_reception.dat"), ["time", "outi", "outq"]),
                 os.path.join(args.out, "calibration.png"),
                 "cal, tt, mismatch sample 1: search with the LO held, then reception")
+    band(spec, os.path.join(args.out, "gain_band.png"), "cg: conversion gain at the band edges, extracted core")
+    response(spec, os.path.join(args.records, "model_response.csv"), os.path.join(args.out, "baseband_response.png"),
+             "Gain against offset from the LO: model and transistors")
+    noise(spec, os.path.join(args.out, "noise_figure.png"), "nf: spot DSB noise figure in the channel, estimate from .noise")
     return 0
 
 

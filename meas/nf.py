@@ -38,8 +38,8 @@ def noise_factor(lna_factor, source_density, frequencies, output_density, gain, 
     return channel_factors(lna_factor, source_density, frequencies, output_density, gain, band)[0]
 
 
-def channel_factors(lna_factor, source_density, frequencies, output_density, gain, band):
-    """Noise factor averaged over the band, and at its low edge."""
+def spot_factors(lna_factor, source_density, frequencies, output_density, gain, band):
+    """Frequencies in the band and the noise factor at each."""
     low, high = band
     inside = (frequencies >= low) & (frequencies <= high)
     if np.count_nonzero(inside) < 2:
@@ -47,9 +47,14 @@ def channel_factors(lna_factor, source_density, frequencies, output_density, gai
     if np.any(gain[inside] <= 0) or np.any(output_density[inside] < 0):
         raise MeasurementError("gain or noise density out of range")
     referred = output_density[inside] / (gain[inside] ** 2 * source_density)
-    span = frequencies[inside][-1] - frequencies[inside][0]
-    amplifier = np.trapezoid(referred, frequencies[inside]) / span
-    return FOLDING * lna_factor + amplifier, FOLDING * lna_factor + referred[0]
+    return frequencies[inside], FOLDING * lna_factor + referred
+
+
+def channel_factors(lna_factor, source_density, frequencies, output_density, gain, band):
+    """Noise factor averaged over the band, and at its low edge."""
+    inside, spot = spot_factors(lna_factor, source_density, frequencies, output_density, gain, band)
+    average = np.trapezoid(spot, inside) / (inside[-1] - inside[0])
+    return average, spot[0]
 
 
 RF_DECK = """
@@ -172,8 +177,12 @@ def measure(flo, vdd, band, points, dac_ports):
     noise = load(os.path.join(folder, "baseband_noise.dat"), ["frequency", "output_density"])
     if not np.allclose(gain["frequency"], noise["frequency"]):
         raise MeasurementError("gain and noise frequencies differ")
-    factor, edge = channel_factors(lna_factor, source_density_at_baseband(lna_gain, pin_ratio), noise["frequency"],
-                                   noise["output_density"], gain["gain"], band)
+    density = source_density_at_baseband(lna_gain, pin_ratio)
+    factor, edge = channel_factors(lna_factor, density, noise["frequency"], noise["output_density"], gain["gain"], band)
+    frequencies, spot = spot_factors(lna_factor, density, noise["frequency"], noise["output_density"], gain["gain"], band)
+    with open(os.path.join(folder, "nf_spot.dat"), "w") as handle:
+        handle.write("frequency nf_db\n")
+        handle.writelines(f"{frequency:.6g} {10 * math.log10(value):.6g}\n" for frequency, value in zip(frequencies, spot))
     return factor, edge, lna_factor, lna_gain, rout, rsw, zs
 
 

@@ -68,3 +68,15 @@ def test_edge_factor_reads_the_lowest_point():
     average, edge = nf.channel_factors(1.0, 1.0, frequencies, density, np.ones(50), (10e3, 500e3))
     assert edge == pytest.approx(math.pi ** 2 / 8 + 3.0)
     assert average == pytest.approx(math.pi ** 2 / 8 + 2.0)
+
+
+def test_spot_factors_known_answer():
+    frequencies = np.array([5e3, 10e3, 100e3, 500e3, 1e6])
+    gain = np.full(5, 2.0)
+    density = 4.0 * np.array([9.0, 8.0, 4.0, 2.0, 1.0])
+    inside, spot = nf.spot_factors(1.0, 1.0, frequencies, density, gain, (10e3, 500e3))
+    assert list(inside) == [10e3, 100e3, 500e3]
+    assert list(spot) == pytest.approx([nf.FOLDING + 8.0, nf.FOLDING + 4.0, nf.FOLDING + 2.0])
+    average, edge = nf.channel_factors(1.0, 1.0, frequencies, density, gain, (10e3, 500e3))
+    assert edge == pytest.approx(nf.FOLDING + 8.0)
+    assert nf.FOLDING + 2.0 < average < nf.FOLDING + 4.0

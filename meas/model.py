@@ -1,0 +1,340 @@
+"""Parameters of the real-number model from block simulations, the model's conversion gain, and its difference from the transistors.
+
+Each block is simulated at the corner on signoff's netlist: the LNA's Thevenin from its pin voltage
+with the 50 ohm source connected, its output impedance at the LO taken as R parallel C, the switch resistance, the baseband capacitors, the amplifier's
+closed-loop gain and pole, and the DAC's step in the calibration state. The model then runs its
+calibration and the tone at the LO stepped as in cg, in Icarus, and with --transistors the cg deck
+runs on rx_analog at the same corner.
+"""
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from meas import spice
+from meas.gain import step_figures
+from meas.nf import SWITCH_DECK, deck
+from meas.waves import MeasurementError, db, env_float, load, phasor, report
+
+STEP_ENDS = (300e-9, 550e-9, 800e-9)
+STEP_SPAN = 100e-9
+LOAD_OHMS = 100.0
+SMALL_TONE = 10e-3
+LARGE_TONE = 100e-3
+PROBE_HZ = 1e6
+MID_CODE = 32
+
+LNA_AC_DECK = """
+VDD vdd 0 {vdd}
+xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
+Vsrc src 0 dc 0 ac 1
+Rsrc src blk 50
+Cblock blk rfin 100p
+xlna vdd 0 rfin lnaout vdd ib_lna lna
+Rload lnaout load {load}
+Vload load 0 {vcm}
+.control
+ac lin 1 {flo} {flo}
+let pin_gain = v(lnaout) / v(rfin)
+let pin_gain_re = real(pin_gain)
+let pin_gain_im = imag(pin_gain)
+print pin_gain_re pin_gain_im
+.endc
+"""
+
+LNA_TONE_DECK = """
+VDD vdd 0 {vdd}
+xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
+Vsrc src 0 dc 0 sin(0 {amplitude} {flo})
+Rsrc src blk 50
+Cblock blk rfin 100p
+xlna vdd 0 rfin lnaout vdd ib_lna lna
+Rload lnaout load 1e9
+Vload load 0 {vcm}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop} 0 2p
+let rfin = v(rfin)
+let out = v(lnaout)
+wrdata {record} rfin out
+.endc
+"""
+
+CAPACITOR_DECK = """
+Vrf rf 0 {vcm}
+xmix 0 rf 0 0 0 0 bb0 bb90 bb180 bb270 mixer
+Vb0 bb0 0 dc {vcm} ac 1
+Vb180 bb180 0 dc {vcm}
+Vb270 bb270 0 dc {vcm} ac 1
+Vb90 bb90 0 dc {vcm}
+.control
+ac lin 1 {frequency} {frequency}
+let floating_f = (mag(i(vb180)) + mag(i(vb90))) / (4 * pi * {frequency})
+let node_f = (mag(i(vb0)) + mag(i(vb270))) / (4 * pi * {frequency})
+print floating_f node_f
+.endc
+"""
+
+AMPLIFIER_DECK = """
+VDD vdd 0 {vdd}
+xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
+Vcm cmx 0 {cm}
+Vinp inp cmx dc 0 ac 0.5
+Vinn cmx inn dc 0 ac 0.5
+xamp vdd 0 inp inn outp outn vcm ib_i trimp trimn bb_amp
+xdac vdd 0 0 0 0 0 0 d5 trimp trimn ib_dac_i cal_dac
+Vd5 d5 0 {vdd}
+Cp outp 0 1p
+Cn outn 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vcm_ratio = v(vcm) / {vdd}
+print vcm_ratio
+ac dec 40 1e3 1e9
+let gain = mag(v(outp) - v(outn))
+let input_ohm = mag(v(inp) - v(inn)) / mag(2 * i(vinp))
+wrdata amplifier.dat gain input_ohm
+.endc
+"""
+
+HOLD_DECK = """
+VDD vdd 0 {vdd}
+xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
+xmix 0 rfx vdd vdd vdd vdd bb0 bb90 bb180 bb270 mixer
+xamp vdd 0 bb0 bb180 outp outn vcm ib_i trimp trimn bb_amp
+xdac vdd 0 d0 d1 d2 d3 d4 d5 trimp trimn ib_dac_i cal_dac
+Vd0 d0 0 0
+Vd1 d1 0 0
+Vd2 d2 0 0
+Vd3 d3 0 0
+Vd4 d4 0 0
+Vd5 d5 0 {vdd}
+.control
+op
+let out_mid = v(outp) - v(outn)
+print out_mid
+alter vd5 dc = 0
+op
+let out_low = v(outp) - v(outn)
+print out_low
+alter vd0 dc = {vdd}
+alter vd1 dc = {vdd}
+alter vd2 dc = {vdd}
+alter vd3 dc = {vdd}
+alter vd4 dc = {vdd}
+alter vd5 dc = {vdd}
+op
+let out_high = v(outp) - v(outn)
+print out_high
+.endc
+"""
+
+
+# LNA
+def thevenin(open_gain, loaded_gain, load_ohms):
+    """Open-circuit gain and output impedance from the pin, given the output over the pin voltage open and into a load."""
+    if loaded_gain == 0:
+        raise MeasurementError("no LNA output into the load")
+    return open_gain, load_ohms * (open_gain / loaded_gain - 1)
+
+
+def output_network(open_gain, impedance, flo):
+    """Source gain, resistance and shunt capacitance of a Thevenin whose R parallel C gives the impedance at flo.
+
+    The open-circuit gain at flo is the source gain over |1 + j w R C|, so the source gain is
+    taken back to below the output pole.
+    """
+    admittance = 1 / impedance
+    if admittance.real <= 0 or admittance.imag < 0:
+        raise MeasurementError(f"LNA output impedance {impedance:.4g} ohm is not a resistor and a shunt capacitor")
+    resistance = 1 / admittance.real
+    capacitance = admittance.imag / (2 * math.pi * flo)
+    return abs(open_gain) * resistance * abs(admittance), resistance, capacitance
+
+
+def third_order(small_pin, small_gain, large_pin, large_gain):
+    """a3 of v + a3 v^3 from the fundamental gain at two pin amplitudes."""
+    if not (0 < small_pin < large_pin) or small_gain <= 0 or large_gain <= 0:
+        raise MeasurementError("tone amplitudes or gains out of order")
+    ratio = large_gain / small_gain
+    return (ratio - 1) / (0.75 * (large_pin ** 2 - ratio * small_pin ** 2))
+
+
+def tone_gain(record, flo, periods=5):
+    """Pin amplitude and output over pin at the fundamental, over the last whole LO periods."""
+    time = record["time"]
+    start = time[-1] - (periods + 0.5) / flo
+    stop = start + periods / flo
+    pin = abs(phasor(time, record["rfin"], flo, start, stop))
+    out = abs(phasor(time, record["out"], flo, start, stop))
+    if not pin > 0:
+        raise MeasurementError("no tone at the LNA pin")
+    return pin, out / pin
+
+
+# BASEBAND
+def capacitors(floating_f, node_f):
+    """Cbb and the shunt capacitance of a node, from the currents of one driven node with its partner held and driven."""
+    shunt = node_f - floating_f
+    if floating_f <= 0 or shunt <= 0:
+        raise MeasurementError(f"capacitances out of range: floating {floating_f:.3g} F, node {node_f:.3g} F")
+    return floating_f, shunt
+
+
+def pole(frequency, gain):
+    """Low-frequency gain and the -3 dB frequency, interpolated on a log scale."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0) or np.any(gain <= 0):
+        raise MeasurementError("amplifier sweep is not a rising list of positive gains")
+    low = gain[0]
+    below = np.nonzero(gain < low / math.sqrt(2))[0]
+    if below.size == 0:
+        raise MeasurementError("amplifier gain never falls 3 dB within the sweep")
+    upper = below[0]
+    if upper == 0:
+        raise MeasurementError("amplifier gain is already 3 dB down at the first point")
+    target = db(low / math.sqrt(2))
+    f0, f1 = math.log10(frequency[upper - 1]), math.log10(frequency[upper])
+    g0, g1 = db(gain[upper - 1]), db(gain[upper])
+    return low, 10 ** (f0 + (target - g0) * (f1 - f0) / (g1 - g0))
+
+
+def calibration_gain(amplifier_gain, r1, rsw):
+    """Output over input offset with the switches closed, 1 + Rf / (R1 + Rsw), Rf taken as gain x R1."""
+    return 1 + amplifier_gain * r1 / (r1 + rsw)
+
+
+def dac_step(out_low, out_high, codes=63):
+    return (out_high - out_low) / codes
+
+
+def parameters(lna, rsw, cbb, cshunt, amplifier, vcm_ratio, out_mid, out_low, out_high):
+    """The model's parameters, input-referred where the model takes them so."""
+    lna_gain, lna_rout, lna_cout, lna_a3 = lna
+    amplifier_gain, amplifier_pole, r1 = amplifier
+    held = calibration_gain(amplifier_gain, r1, rsw)
+    lsb = dac_step(out_low, out_high) / held
+    return dict(LNA_GAIN=lna_gain, LNA_A3=lna_a3, LNA_ROUT=lna_rout, LNA_COUT=lna_cout, RSW=rsw, CBB=cbb, CSHUNT=cshunt, R1=r1,
+                AMP_GAIN=amplifier_gain, AMP_POLE=amplifier_pole, VCM_RATIO=vcm_ratio,
+                OFFSET_I=out_mid / held, OFFSET_Q=out_mid / held, DAC_LSB=lsb)
+
+
+def parameter_file(values, flo, vdd):
+    listed = ", ".join(f".{name}({value:.9g})" for name, value in values.items())
+    return f"`define FLO {flo:.9g}\n`define SUPPLY {vdd:.9g}\n`define MODEL_PARAMETERS {listed}\n"
+
+
+# BLOCK SIMULATIONS
+def measure_lna(flo, vdd):
+    vcm = 0.3 * vdd
+    gains = []
+    for name, resistance in (("model_lna_open", "1e9"), ("model_lna_loaded", repr(LOAD_OHMS))):
+        figures, _ = spice.run(name, deck(LNA_AC_DECK, vdd=vdd, flo=flo, load=resistance, vcm=vcm))
+        gains.append(complex(*spice.need(figures, "pin_gain_re", "pin_gain_im")))
+    gain, impedance = thevenin(gains[0], gains[1], LOAD_OHMS)
+
+    tones = []
+    for name, amplitude in (("model_lna_small", SMALL_TONE), ("model_lna_large", LARGE_TONE)):
+        record_name = f"{name}.dat"
+        _, folder = spice.run(name, deck(LNA_TONE_DECK, vdd=vdd, flo=flo, vcm=vcm, amplitude=amplitude,
+                                         stop=20 / flo, record=record_name))
+        tones.append(tone_gain(load(os.path.join(folder, record_name), ["time", "rfin", "out"]), flo))
+    a3 = third_order(tones[0][0], tones[0][1], tones[1][0], tones[1][1])
+    return output_network(gain, impedance, flo) + (a3,)
+
+
+def measure_blocks(flo, vdd):
+    lna = measure_lna(flo, vdd)
+
+    switch, _ = spice.run("model_switch", deck(SWITCH_DECK, vdd=vdd))
+    rsw = spice.need(switch, "rsw_ohm")[0]
+
+    caps, _ = spice.run("model_capacitors", deck(CAPACITOR_DECK, vcm=0.3 * vdd, frequency=PROBE_HZ))
+    cbb, cshunt = capacitors(*spice.need(caps, "floating_f", "node_f"))
+
+    amp, folder = spice.run("model_amplifier", deck(AMPLIFIER_DECK, vdd=vdd, cm=0.3 * vdd))
+    vcm_ratio = spice.need(amp, "vcm_ratio")[0]
+    sweep = load(os.path.join(folder, "amplifier.dat"), ["frequency", "gain", "input_ohm"])
+    amplifier_gain, amplifier_pole = pole(sweep["frequency"], sweep["gain"])
+    r1 = float(sweep["input_ohm"][0])
+
+    hold, _ = spice.run("model_hold", deck(HOLD_DECK, vdd=vdd))
+    out_mid, out_low, out_high = spice.need(hold, "out_mid", "out_low", "out_high")
+    return parameters(lna, rsw, cbb, cshunt, (amplifier_gain, amplifier_pole, r1), vcm_ratio, out_mid, out_low, out_high)
+
+
+# MODEL
+def run_model(root, folder, values, flo, vdd):
+    with open(os.path.join(folder, "model_params.svh"), "w") as handle:
+        handle.write(parameter_file(values, flo, vdd))
+    sources = [os.path.join(root, path) for path in ("rtl/cal_sar.sv", "model/leemix_model.sv", "model/model_gain_tb.sv")]
+    image = os.path.join(folder, "model_gain.vvp")
+    with open(os.path.join(folder, "model_gain.log"), "w") as log:
+        for command in (["iverilog", "-g2012", "-I", folder, "-o", image] + sources, ["vvp", "-n", image]):
+            try:
+                result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            except OSError as error:
+                raise MeasurementError(f"{command[0]}: {error}")
+            if result.returncode != 0:
+                raise MeasurementError(f"{' '.join(command[:2])} failed, see {folder}/model_gain.log")
+    record = load(os.path.join(folder, "model_gain.dat"), ["time", "rfin", "outi", "outq"])
+    gain, sideband, _, _ = step_figures(record, flo, STEP_ENDS, STEP_SPAN)
+    return gain, sideband
+
+
+# TRANSISTORS
+def cg_deck(root, flo):
+    """The cg bench over rx_analog, as one body for a command run."""
+    lines = [f".param flo={flo:.9g}"]
+    for path in ("benches/reception.inc", "benches/cg.sp"):
+        for line in open(os.path.join(root, path)).read().splitlines():
+            if line.lower().startswith(".include") or line.strip().lower() == ".end":
+                continue
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def run_transistors(root, flo):
+    _, folder = spice.run("model_cg", cg_deck(root, flo), [os.path.join(root, "spice", "rx_analog.spice")])
+    record = load(os.path.join(folder, "cg.dat"), ["time", "rfin", "outi", "outq"])
+    gain, _, _, _ = step_figures(record, flo, STEP_ENDS, STEP_SPAN)
+    return gain
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--transistors", action="store_true", help="also run cg on the transistors and print delta_db")
+    args = parser.parse_args(argv)
+    try:
+        flo = env_float("SIGNOFF_FLO")
+        vdd = env_float("SIGNOFF_VDD")
+        root = os.getcwd()
+        folder = spice.workdir()
+
+        values = measure_blocks(flo, vdd)
+        model_gain, model_sideband = run_model(root, folder, values, flo, vdd)
+        figures = dict(gain_db=db(model_gain), sideband_db=db(model_sideband),
+                       lna_gain_db=db(values["LNA_GAIN"]), lna_rout_ohm=values["LNA_ROUT"],
+                       lna_cout_pf=1e12 * values["LNA_COUT"], rsw_ohm=values["RSW"],
+                       cbb_pf=1e12 * values["CBB"], cshunt_pf=1e12 * values["CSHUNT"], r1_ohm=values["R1"],
+                       amp_gain_db=db(values["AMP_GAIN"]), amp_pole_mhz=1e-6 * values["AMP_POLE"],
+                       dac_lsb_mv=1e3 * values["DAC_LSB"])
+        if args.transistors:
+            transistor_gain = run_transistors(root, flo)
+            figures.update(transistor_gain_db=db(transistor_gain), delta_db=db(model_gain) - db(transistor_gain))
+        report(**figures)
+    except (MeasurementError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -181,3 +181,16 @@ Each failure met while building the first cut, with its cause and fix. Runs name
 - Fix: meas/cal.py copies the image into the run folder and names it ./cal_sar.vvp, and an ngspice
   log with that warning now fails the run (meas/spice.py, with tests). A one-off cal run at tt from
   a folder with capital letters gave the same codes and offsets as before in both samples.
+
+## Model read 1 dB above the transistors
+- Seen: the first model bench (`signoff sim signoff/leemix.toml model` at the four corners,
+  one-off) read the model 0.97 dB above the transistors at tt_1v20_27C, 1.15 dB at ss_1v08_85C,
+  1.14 dB at ff_1v32_m40C and 1.23 dB at ss_1v08_m40C, against at most 1 dB. Its transistor gains
+  were those of cg at 928 MHz in the clean-clone run of d6dc469 (25.80, 23.06, 26.54, 23.46 dB).
+- Cause: the LNA was a Thevenin source behind the real part of its output impedance. The measured
+  impedance at the LO is 141 - j49 ohm, so about 0.38 pF sits at the RF node. That capacitance
+  carries the charge of one baseband node into the next at each quarter, which the model did not
+  have.
+- Fix: the output impedance is taken as R parallel C (158 ohm, 0.376 pF at tt), and the RF node is
+  a state of the model. The model alone (model_gain bench, one-off) then gave 26.06, 23.62, 26.88
+  and 24.05 dB at the four corners, 0.26 to 0.59 dB above the same transistor gains.
