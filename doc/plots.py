@@ -108,6 +108,15 @@ def noise(spec, path, title):
            {"loc": "upper right", "ncol": 2})
 
 
+def residual(model_csv, path, title):
+    rows = records(model_csv)
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    for channel, label in (("rx_i_mv", "I"), ("rx_q_mv", "Q")):
+        axis.hist([float(row[channel]) for row in rows], bins=40, histtype="step", label=label)
+    finish(figure, axis, ("output offset in reception after calibration, mV", f"runs of {len(rows)}"), title, path,
+           {"loc": "upper right"})
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="build/signoff/NAME/spec of a finished run")
@@ -130,6 +139,8 @@ def main():
     response(spec, os.path.join(args.records, "model_response.csv"), os.path.join(args.out, "baseband_response.png"),
              "Gain against offset from the LO: model and transistors")
     noise(spec, os.path.join(args.out, "noise_figure.png"), "nf: spot DSB noise figure in the channel, estimate from .noise")
+    residual(os.path.join(args.records, "model_calibration.csv"), os.path.join(args.out, "calibration_residual.png"),
+             "Model, tt: offset left by the calibration over random offsets")
     return 0
 
 

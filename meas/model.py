@@ -16,34 +16,17 @@ import numpy as np
 
 from meas import spice
 from meas.gain import step_figures
-from meas.nf import SWITCH_DECK, deck
+from meas.nf import OPEN_DECK, SWITCH_DECK, deck
 from meas.waves import MeasurementError, db, env_float, load, phasor, report
 
 STEP_ENDS = (300e-9, 550e-9, 800e-9)
 STEP_SPAN = 100e-9
+TONE = 0.5e-3
 LOAD_OHMS = 100.0
 SMALL_TONE = 10e-3
 LARGE_TONE = 100e-3
 PROBE_HZ = 1e6
 MID_CODE = 32
-
-LNA_AC_DECK = """
-VDD vdd 0 {vdd}
-xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
-Vsrc src 0 dc 0 ac 1
-Rsrc src blk 50
-Cblock blk rfin 100p
-xlna vdd 0 rfin lnaout vdd ib_lna lna
-Rload lnaout load {load}
-Vload load 0 {vcm}
-.control
-ac lin 1 {flo} {flo}
-let pin_gain = v(lnaout) / v(rfin)
-let pin_gain_re = real(pin_gain)
-let pin_gain_im = imag(pin_gain)
-print pin_gain_re pin_gain_im
-.endc
-"""
 
 LNA_TONE_DECK = """
 VDD vdd 0 {vdd}
@@ -236,7 +219,7 @@ def measure_lna(flo, vdd):
     vcm = 0.3 * vdd
     gains = []
     for name, resistance in (("model_lna_open", "1e9"), ("model_lna_loaded", repr(LOAD_OHMS))):
-        figures, _ = spice.run(name, deck(LNA_AC_DECK, vdd=vdd, flo=flo, load=resistance, vcm=vcm))
+        figures, _ = spice.run(name, deck(OPEN_DECK, vdd=vdd, flo=flo, load=resistance, vcm=vcm))
         gains.append(complex(*spice.need(figures, "pin_gain_re", "pin_gain_im")))
     gain, impedance = thevenin(gains[0], gains[1], LOAD_OHMS)
 
@@ -271,20 +254,35 @@ def measure_blocks(flo, vdd):
 
 
 # MODEL
-def run_model(root, folder, values, flo, vdd):
+TONE_SOURCES = ("rtl/cal_sar.sv", "model/leemix_model.sv", "model/model_tone_tb.sv")
+
+
+def compile_tone(root, folder, parameter_text):
+    """The model's tone testbench, compiled in folder with its parameters."""
     with open(os.path.join(folder, "model_params.svh"), "w") as handle:
-        handle.write(parameter_file(values, flo, vdd))
-    sources = [os.path.join(root, path) for path in ("rtl/cal_sar.sv", "model/leemix_model.sv", "model/model_gain_tb.sv")]
-    image = os.path.join(folder, "model_gain.vvp")
-    with open(os.path.join(folder, "model_gain.log"), "w") as log:
-        for command in (["iverilog", "-g2012", "-I", folder, "-o", image] + sources, ["vvp", "-n", image]):
-            try:
-                result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            except OSError as error:
-                raise MeasurementError(f"{command[0]}: {error}")
-            if result.returncode != 0:
-                raise MeasurementError(f"{' '.join(command[:2])} failed, see {folder}/model_gain.log")
-    record = load(os.path.join(folder, "model_gain.dat"), ["time", "rfin", "outi", "outq"])
+        handle.write(parameter_text)
+    image = os.path.join(folder, "model_tone.vvp")
+    command = ["iverilog", "-g2012", "-I", folder, "-o", image] + [os.path.join(root, path) for path in TONE_SOURCES]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {result.stdout[-300:]}{result.stderr[-300:]}")
+    return image
+
+
+def run_tone(folder, image, amplitude, offset, start, stop, every=1, stepped=False):
+    """One run of the tone testbench, and its record from start to stop after DONE (ns)."""
+    command = ["vvp", "-n", image, f"+amplitude={amplitude:.9g}", f"+offset={offset:.9g}", f"+from={start:.9g}",
+               f"+stop={stop:.9g}", f"+every={every}"] + (["+stepped"] if stepped else [])
+    with open(os.path.join(folder, "model_tone.log"), "w") as log:
+        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasurementError(f"vvp failed, see {folder}/model_tone.log")
+    return load(os.path.join(folder, "model_tone.dat"), ["time", "rfin", "outi", "outq"])
+
+
+def run_model(root, folder, values, flo, vdd):
+    image = compile_tone(root, folder, parameter_file(values, flo, vdd))
+    record = run_tone(folder, image, TONE, 0.0, 0.0, 1e9 * STEP_ENDS[-1], stepped=True)
     gain, sideband, _, _ = step_figures(record, flo, STEP_ENDS, STEP_SPAN)
     return gain, sideband
 

@@ -99,10 +99,12 @@ Vload load 0 {vcm}
 .control
 ac lin 1 {flo} {flo}
 let pin_gain = mag(v(lnaout) / v(rfin))
+let pin_gain_re = real(v(lnaout) / v(rfin))
+let pin_gain_im = imag(v(lnaout) / v(rfin))
 let source_gain = v(lnaout) / v(src)
 let source_re = real(source_gain)
 let source_im = imag(source_gain)
-print pin_gain source_re source_im
+print pin_gain pin_gain_re pin_gain_im source_re source_im
 .endc
 """
 

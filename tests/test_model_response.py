@@ -44,3 +44,14 @@ def test_offsets_hold_20_mhz_and_rise():
     grid = model_response.offsets()
     assert 20e6 in grid and grid[0] == 1e5 and grid[-1] == 60e6
     assert np.all(np.diff(grid) > 0)
+
+
+def test_record_span_whole_periods():
+    window, every = model_response.record_span(100e3, 928e6)
+    assert window == pytest.approx(10e-6)
+    assert every == 1 + int(10e-6 / 4000 * 32 * 928e6)
+    window, every = model_response.record_span(20e6, 928e6)
+    assert window == pytest.approx(400e-9)
+    assert every == 3
+    window, _ = model_response.record_span(3e6, 928e6)
+    assert window == pytest.approx(2 / 3e6)

@@ -91,9 +91,13 @@ Longer records run outside CI, and each writes a note that names the commit it r
 | `make crossings` | cg at the hot crossings and the phase, cal, nf, stab and startup benches at seven crossings of process, supply, temperature and passives, with no mismatch. Writes doc/crossings.md |
 | `make trim-compare` | The cal bench at tt_1v20_27C and ss_1v08_85C with a second reception at code 32, so that code 32 and the codes found are compared in both states. Writes doc/offset_trim.md |
 | `make layout-images` | The pictures of the drawn cells in doc/img |
+| `make model-calibration` | The model's calibration over 1,000 random offsets at tt, with the parameters of the model bench's block simulations. Writes doc/records/model_calibration.md and .csv |
+| `make model-response` | The model's gain against the offset of the tone from the LO, 100 kHz to 60 MHz, at tt. Writes doc/records/model_response.md and .csv |
+| `make power-blocks` | The power deck at tt with one supply source for each block. Writes doc/records/power_blocks.md |
 
 The project needs these tools, all on the chip machine image: `signoff` (the sign-off command),
-ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, KLayout's Python module (in
+ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, OpenROAD and Yosys with
+OpenROAD-flow-scripts in `$FLOW_HOME` (for flow/cal_sar), KLayout's Python module (in
 `$PYTHON_EXE`) with the PDK's PCell library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make and
 Python 3 with numpy and pytest. `.ci/run` installs the Python packages and checks for the rest.
 doc/plots.py also needs matplotlib.
@@ -125,11 +129,13 @@ yet, and every part not built yet, stands in `signoff/pending` with its reason a
 | layout/ | KLayout scripts that draw phase_gen and mixer from the PDK's PCells |
 | spice/ | rx_analog (all analog blocks) and leemix (rx_analog with cal_sar through d_cosim) |
 | rtl/ | cal_sar, the calibration logic |
-| benches/ | ngspice testbenches, one per bench of signoff/leemix.toml |
+| model/ | leemix_model, the real-number model, and its testbenches for gain, baseband response and calibration |
+| flow/ | The OpenROAD flow's configuration and constraints for cal_sar |
+| benches/ | ngspice testbenches, one per bench of signoff/leemix.toml, and the logic's testbenches sar_bench and sar_reset |
 | meas/ | Measurements that the benches run on ngspice's output, with tests in tests/ |
 | signoff/ | The configurations, the locked limits and the pending list |
-| doc/ | Datasheet and its plots (drawn by doc/plots.py), design notes, design review, design failures, the crossing and trim notes |
-| tools/ | The schematic drawer, the CPU table of a signoff run, the crossing and trim-compare tools and the layout pictures |
+| doc/ | Datasheet and its plots (drawn by doc/plots.py), design notes, the model's note, design review, design failures, the crossing and trim notes, and the model's records in doc/records |
+| tools/ | The schematic drawer, the CPU table of a signoff run, the crossing and trim-compare tools, the layout pictures, the datasheet's table, the model's records and the power by block |
 | tests/ | Tests of the measurements and tools, and the planted faults in tests/faults/ |
 
 ## Benches and CPU

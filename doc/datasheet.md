@@ -3,9 +3,12 @@
 Leemix is an 863 to 928 MHz zero-IF quadrature receiver front end in IHP SG13G2: a
 resistive-feedback inverter LNA, a divide-by-two 25% four-phase generator, a four-path passive
 mixer whose baseband capacitors form an N-path filter, two fully differential Miller amplifiers,
-and a power-up offset calibration. The phase generator and the mixer are drawn, and every figure
-below that involves them is from their extracted layout. The other blocks are simulated from their
-schematics. Noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
+and a power-up offset calibration with 6-bit current DACs, one StrongARM comparator and
+synthesisable SystemVerilog logic. The phase generator and the mixer are drawn, and every figure
+below that involves them is from their extracted layout, with the other blocks from their
+schematics. A real-number SystemVerilog model of the whole chain (model/leemix_model.sv) serves
+the chip's logic simulations. Noise figures are estimates from .noise, because ngspice has no
+periodic noise analysis.
 
 ## Pins
 
@@ -30,40 +33,52 @@ schematics. Noise figures are estimates from .noise, because ngspice has no peri
 | Corners signed off | tt_1v20_27C, ss_1v08_85C (low resistors), ff_1v32_m40C, ss_1v08_m40C (high resistors) |
 | Crossings checked | seven, in signoff/crossings.toml and the note Crossing corners |
 
-## Main figures
+## Results at every corner
 
-From the clean-clone run of `.ci/run` on commit 02339c3 (the README has every row). phase_gen and
-the mixer are extracted in every bench that uses them; the other blocks are schematics.
+@RESULTS_INTRO@
 
-| Row | Specification | tt_1v20_27C | Worst corner |
-|---|---|---|---|
-| Conversion gain, tone at the LO | at least 18 dB | 25.8 dB (928 MHz) | 23.1 dB at ss_1v08_85C, 863 MHz |
-| Wanted over image sideband | at least 20 dB | 37.5 dB (928 MHz) | 27.9 dB at ss_1v08_m40C, 863 MHz |
-| Rejection at 20 MHz offset | at least 15 dB | 20.8 dB | tt only |
-| DSB noise figure, 10 kHz to 500 kHz channel (estimate) | at most 8 dB | 5.3 dB | 7.0 dB at ss_1v08_85C |
-| I/Q phase error, mean plus 3 sigma of 30 samples | within 2 degrees | 1.62 degrees | tt only |
-| Offset after calibration, mean plus 3 sigma of 16 samples | within 15 mV | see the README | -6.4 mV (Q) at ff_1v32_m40C |
-| Offset at code 32, held, mean plus 3 sigma (reported) | no limit | 3.4 mV (I), 3.8 mV (Q) | |
-| Calibration clocks | at most 16 | 15 | 15 in every sample |
-| Supply power, LO at 928 MHz | at most 14 mW | 11.3 mW | tt only |
-| Out-of-band IIP3, 20 and 39 MHz offset (stretch) | at least -10 dBm | 1.2 dBm | tt only |
-| Power-up sequence, gain after calibration | at least 18 dB | 25.6 dB | tt only |
-| Stability margins, differential, common mode, LNA | at least 45 degrees | | 60.6, 56.0 and 124.8 degrees |
-| Common mode after a slow supply ramp | within 50 mV | | 17.9 mV at ss_1v08_m40C |
+<!-- results table: written by tools/datasheet_table.py, do not edit by hand -->
+<!-- end of results table -->
 
-The offset before and after trim is compared in one state in the note Offset before and after trim.
+## Power by block
 
-## Waveforms
+@POWER_INTRO@
 
-The cg bench at tt and 928 MHz steps a 0.5 mV tone at the LO through 0, 90 and 180 degrees. The three
-settled outputs give the offset, the wanted part and the image part of I + jQ.
+| Block | Power, mW |
+|---|---|
+@POWER_ROWS@
 
-![I and Q through the three phase steps](img/cg_steps.png)
+cal_dac's bit currents are sunk from bb_amp's first-stage loads, so they are counted in bb_amp.
+
+## Curves
+
+@PLOTS_INTRO@
+
+Conversion gain at the two band edges at each corner (cg, extracted core). The gain falls by
+at most 0.13 dB across the band at any corner, and the supply and temperature move it by 3.5 dB.
+
+![Conversion gain over the band](img/gain_band.png)
+
+Gain against the offset of the tone from the LO, from the model at tt (`make model-response`),
+with the transistor figures at the LO (cg) and at 20 MHz (cg less rej) on it. @RESPONSE_TEXT@
+
+![Baseband response](img/baseband_response.png)
+
+Spot noise figure across the channel, 10 to 500 kHz, at each corner (nf, an estimate from .noise
+with 25% folding). The row noise_figure is the average over the channel, and the stretch row
+nf_channel_edge the value at 10 kHz, where the amplifier's flicker noise still dominates.
+
+![Noise figure against baseband frequency](img/noise_figure.png)
 
 The phase bench drives the mixer from phase_gen with CLK2X at 1.856 GHz. The last two LO periods of
 mismatch sample 1 at tt are shown at the switch gates.
 
 ![The four LO phases](img/lo_phases.png)
+
+The cg bench at tt and 928 MHz steps a 0.5 mV tone at the LO through 0, 90 and 180 degrees. The three
+settled outputs give the offset, the wanted part and the image part of I + jQ.
+
+![I and Q through the three phase steps](img/cg_steps.png)
 
 The cal bench runs leemix from reset with the LO held. After the two synchroniser clocks the I
 channel is searched from MSB to LSB, then Q, and DONE rises on the 15th CALCLK edge. The reception
@@ -72,8 +87,24 @@ in, which is drawn here at DONE. The trace is mismatch sample 1 at tt.
 
 ![Calibration search, release and reception](img/calibration.png)
 
-The plots are drawn by `doc/plots.py` from the records of the clean-clone run of commit a3f0623
-(extracted phase_gen and mixer, the other blocks from their schematics).
+The offset left by the calibration in reception, over 1,000 random offsets on the model at tt
+(`make model-calibration`, doc/records/model_calibration.md). @CALIBRATION_TEXT@
+
+![Offset after calibration on the model](img/calibration_residual.png)
+
+## Real-number model
+
+The model and the way its parameters are measured are described in the note Real-number model. At
+every corner the model bench sets the parameters from block simulations and compares the model's
+conversion gain at 928 MHz with the cg deck on the transistors (row model_agreement in the table
+above). @MODEL_TEXT@
+
+## Calibration logic
+
+cal_sar is checked by sar_bench around the model (offsets of both signs up to 1.5 times the DAC's
+range, comparator offsets, RST_N released at seven CALCLK phases), by sar_reset in Icarus, and
+by the stock OpenROAD flow for ihp-sg13g2 at its slow and fast corners with a 5% derate
+(flow/cal_sar). Their figures are the logic rows of the table above.
 
 ## Layout
 
