@@ -87,7 +87,7 @@ def band(spec, path, title):
 
 
 def response(spec, model_csv, path, title):
-    rows = records(model_csv)
+    rows = [row for row in records(model_csv) if float(row["offset_hz"]) > 0]
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     axis.semilogx([float(row["offset_hz"]) / 1e6 for row in rows], [float(row["gain_db"]) for row in rows],
                   label="model, tt")
@@ -109,7 +109,7 @@ def noise(spec, path, title):
 
 
 def residual(model_csv, path, title):
-    rows = records(model_csv)
+    rows = [row for row in records(model_csv) if float(row["offset_hz"]) > 0]
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     for channel, label in (("rx_i_mv", "I"), ("rx_q_mv", "Q")):
         axis.hist([float(row[channel]) for row in rows], bins=40, histtype="step", label=label)

@@ -32,6 +32,13 @@ def test_corner_frequency_known_answer():
     assert model_response.corner_frequency(frequency, gain_db) == pytest.approx(3e6, rel=0.03)
 
 
+def test_corner_frequency_from_a_reference():
+    frequency = np.logspace(5, math.log10(60e6), 40)
+    gain_db = 26 - 10 * np.log10(1 + (frequency / 3e6) ** 2)
+    assert model_response.corner_frequency(frequency, gain_db - 1, 26.0) < 3e6
+    assert model_response.corner_frequency(frequency, gain_db, 26.0) == pytest.approx(3e6, rel=0.03)
+
+
 def test_corner_frequency_needs_a_fall():
     frequency = np.logspace(5, 6, 10)
     with pytest.raises(MeasurementError):

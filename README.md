@@ -23,17 +23,15 @@ CALCLK, RST_N ─[cal_sar]─ DAC_I, DAC_Q ─[cal_dac I, Q]─ bb_amp first-sta
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 02339c3, with `signoff run
+The figures below come from one clean-clone run of `.ci/run` on commit @COMMIT@, with `signoff run
 signoff/leemix.toml` (the other configurations ran beside it). The phase generator and the mixer
 are simulated from their extracted layouts, with capacitance only, wherever a bench uses them, and
 every other block from its schematic. signoff marks a row "on the schematic" when any block of its
-bench is a schematic, which is every row here but those of the phase and hold benches. Noise
-figures are estimates from .noise, because ngspice has no periodic noise analysis. Later commits
-change only documents, a comment in the rx deck, the printing of `signoff/pending` at the end of
-`make signoff`, and the way meas/cal.py names the logic's compiled image (Design failures,
-"Calibration never finished from a clone in a folder with capital letters"). The fresh-clone
-`.ci/run` of commit d6dc469, under a folder with capital letters, gave the same table in 51 minutes
-and 325 CPU minutes.
+bench is a schematic, which is every analog row here but those of the phase and hold benches. The
+model rows come from the real-number model (model/leemix_model.sv) with its parameters from block
+simulations at the corner, and the logic rows from cal_sar's RTL in Icarus and its routed layout.
+Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The
+datasheet (doc/datasheet.md) gives every row at every corner from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,8 +70,22 @@ against 25.8 dB from cg. signoff/crossings.toml passes at seven crossings,
 and the note Crossing corners records the longer benches there. The offset before and after trim is
 compared in one state in the note Offset before and after trim: at tt and ss_1v08_85C the trimmed
 outputs are below the code-32 outputs with the LO held and in reception, although in reception the
-offset that the running LO adds is the larger part of what is left. The model, the logic's bench,
-reset test and flow, and their planted faults are not built yet and stand in `signoff/pending`.
+offset that the running LO adds is the larger part of what is left.
+
+The model agrees with the transistors within 0.26 to 0.58 dB at the four corners (model_agreement,
+at most 1 dB), and its own gain at tt is 26.06 dB. Its records, made outside CI with `make
+model-calibration` and `make model-response`, are in doc/records: over 1,000 random offsets at tt
+the calibration leaves at most 1.81 mV in reception on the model, and the model gives 21.0 dB of
+rejection at 20 MHz against 20.75 dB from rej. sar_bench, sar_reset and the OpenROAD flow of cal_sar
+pass (no route violation, worst setup slack 28.9 ns and worst hold slack 0.12 ns over the slow and
+fast corners with a 5% derate).
+
+leemix ends SIGNOFF OPEN, with one open item, the planted fault lna_rf_fifth_model. The LNA's
+feedback resistor at a fifth of its value moves the model's own gain from 26.1 to 21.3 dB, which
+still meets the 18 dB of model_gain, so that fault entry misses and stands in `signoff/pending` as
+a listed miss. The same patch fails noise_figure at every corner, and its other entry is caught.
+The SAR fault (a bit kept whatever the comparator says) fails sar_bench. signoff/pending also
+lists the stretch row nf_channel_edge, which misses and gates nothing, and ci_cpu_minutes.
 
 ## Running it
 

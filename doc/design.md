@@ -63,3 +63,19 @@ signoff/crossings.toml runs the short benches (startup, stab, nf) at seven cross
 supply, temperature and passives that the locked corners leave out. `make crossings` runs cg at the
 hot crossings and the phase and cal benches at all seven once, outside CI, and writes the note
 Crossing corners.
+
+The model bench is a command bench over every leaf cell. It measures the model's parameters on the
+corner's netlists (note Real-number model), writes them as model_params.svh in its run folder, runs
+the model's calibration and stepped tone in Icarus, and runs the cg deck on rx_analog at the same
+corner. Both gains go through the same step solver, and their difference is model_agreement. The
+model_gain bench is the same without the transistor run, so that the LNA fault can be aimed at the
+model's own gain without a cg run.
+
+sar_bench runs fourteen calibrations of cal_sar around seven instances of the model, one of them
+cut short by a reset during a strobe, with input offsets of 0, 1, 16, 32 and 48 codes of either sign, comparator offsets of 1.5 mV of either sign and
+RST_N released at seven CALCLK phases. It checks every decision against an exact solution of the
+calibration network, the final codes against an ideal search, DONE on the 15th clock and the pins in
+each phase. sar_reset starts cal_sar with every register unknown and counts unknown output bits
+after reset. sar_flow runs the stock OpenROAD flow for ihp-sg13g2 on cal_sar (flow/cal_sar) with
+the slow and fast libraries, a 5% derate in the SDC and 2 cores, and reads the route violations and
+the worst slacks of each corner with its own OpenROAD session on the final database and SPEF.

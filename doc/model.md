@@ -62,6 +62,11 @@ extracted. Both gains come from the same step solver (meas/gain.py). The differe
 model_agreement, at every corner, and the model's own gain at tt is a row of the project
 (model_gain). The datasheet lists both for the final run.
 
+The planted LNA fault (feedback resistor at a fifth of its value) moves the model's own gain from
+26.1 to 21.3 dB at tt in one-off runs on a patched copy. That still meets the 18 dB of model_gain,
+so the fault entry aimed at that row is a listed miss in signoff/pending, and noise_figure is what
+catches the fault.
+
 Without LNA_COUT the model read 0.97 dB above the transistors at tt. With it the difference fell to
 about 0.3 dB, because the capacitance at the RF node carries charge from one path into the next at
 each quarter.
@@ -69,6 +74,8 @@ each quarter.
 ## What the model leaves out
 
 - Noise, and the LNA's input match.
+- The offset that the running LO adds in reception (charge injection and LO leakage), which on the
+  transistors is the larger part of the offset after calibration.
 - The I/Q phase error of the phase generator and any mismatch other than the two input offsets.
 - Output swing limits and the common mode, and any supply dependence other than VCM.
 - BIAS1 and BIAS0, which the blocks were not characterised over.
