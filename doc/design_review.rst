@@ -203,9 +203,10 @@ Each case below names the bench, run or test that covers it, or the later part t
      - The cal bench runs the search with cal_sar and the reception of rx_analog in separate decks that
        draw the same mismatch, so only the short search carries the event-driven logic. rx reads its
        gain from two phase steps, and the phase bench records 16 ns with a 5 ps step cap.
-     - CPU table in the README, from the clean-clone run of commit 02339c3: 48 minutes on 8 cores and
-       304 CPU minutes for the whole of .ci/run, which leaves 146 CPU minutes and 22 minutes under
-       the ceiling for the model and the logic; still above the aim of 240 (ci_cpu_minutes pending)
+     - CPU table in the README, from the clean-clone run of commit 6b5c4ed with the model and the
+       logic's flow in: 51 minutes on 8 cores and 366 CPU minutes for the whole of .ci/run, within
+       the ceiling of 80 minutes and 450 CPU minutes; still above the aim of 240 (ci_cpu_minutes
+       pending)
    * - R3.5
      - The LNA fault aimed at noise_figure moves no figure of the model.
      - minor

@@ -109,7 +109,7 @@ def noise(spec, path, title):
 
 
 def residual(model_csv, path, title):
-    rows = [row for row in records(model_csv) if float(row["offset_hz"]) > 0]
+    rows = records(model_csv)
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     for channel, label in (("rx_i_mv", "I"), ("rx_q_mv", "Q")):
         axis.hist([float(row[channel]) for row in rows], bins=40, histtype="step", label=label)

@@ -23,7 +23,7 @@ CALCLK, RST_N ─[cal_sar]─ DAC_I, DAC_Q ─[cal_dac I, Q]─ bb_amp first-sta
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit @COMMIT@, with `signoff run
+The figures below come from one clean-clone run of `.ci/run` on commit 6b5c4ed, with `signoff run
 signoff/leemix.toml` (the other configurations ran beside it). The phase generator and the mixer
 are simulated from their extracted layouts, with capacitance only, wherever a bench uses them, and
 every other block from its schematic. signoff marks a row "on the schematic" when any block of its
@@ -31,7 +31,9 @@ bench is a schematic, which is every analog row here but those of the phase and 
 model rows come from the real-number model (model/leemix_model.sv) with its parameters from block
 simulations at the corner, and the logic rows from cal_sar's RTL in Icarus and its routed layout.
 Noise figures are estimates from .noise, because ngspice has no periodic noise analysis. The
-datasheet (doc/datasheet.md) gives every row at every corner from the same run.
+datasheet (doc/datasheet.md) gives every row at every corner from the same run. A first clean-clone
+run of commit 05616d1 gave the same values, and the later commits change the model's response
+record and its tool (the gain at the LO itself), the plots and the documents.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,15 +56,16 @@ datasheet (doc/datasheet.md) gives every row at every corner from the same run.
 | Bias reference current after a slow supply ramp, over its nominal value | at least 0.5 | 1 |  | tt_1v20_27C | 1 | 1 | met on the schematic |
 | LNA supply current after a slow supply ramp, over its nominal value | at least 0.5 | 1 |  | tt_1v20_27C | 1 | 1 | met on the schematic |
 | Largest distance of either amplifier's output common mode from VCM after a slow supply ramp | at most 50 | 17.906 | mV | ss_1v08_m40C | 3.4089 | 17.906 | met on the schematic |
-| Real-number model minus transistors, conversion gain at the same corner | at least -1, at most 1 |  | dB |  |  |  | not measured |
-| Self-checking calibration-logic bench failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Detailed-route violations of the calibration logic | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Real-number model minus transistors, conversion gain at the same corner | at least -1, at most 1 | 0.58496 | dB | ss_1v08_m40C flo=928000000.0 | 0.25895 | 0.58496 | met on the schematic |
+| Self-checking calibration-logic bench failures | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met |
+| Detailed-route violations of the calibration logic | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 28.937 | ns | tt_1v20_27C | 28.937 | 28.937 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1242 | ns | tt_1v20_27C | 0.1242 | 0.1242 | met |
 | Mixer RF input impedance at 20 MHz offset, with the baseband amplifiers attached | at most 60 | 46.9 | ohm | tt_1v20_27C flo=928000000.0 | 46.9 | 46.9 | met on the schematic |
 | Phases high under HOLD with CLK2X running, then order and width of the pulses after HOLD falls near a CLK2X edge | at most 0 | 0 |  | tt_1v20_27C flo=928000000.0 | 0 | 0 | met |
 | DSB noise figure at 10 kHz, the low edge of the channel, estimate from .noise | at most 8 | 11.636 | dB | ss_1v08_85C flo=928000000.0 | 7.0377 | 11.636 | missed on the schematic (stretch) |
+| Conversion gain of the real-number model, with its parameters from block simulations | at least 18 | 26.059 | dB | tt_1v20_27C flo=928000000.0 | 26.059 | 26.059 | met on the schematic |
 
 The conversion gain is 23.1 dB at its worst corner (ss_1v08_85C) with the core extracted, where the
 first cut lost its common mode and gave 7.5 dB, and the power-up sequence gives 25.6 dB at tt
@@ -75,7 +78,7 @@ offset that the running LO adds is the larger part of what is left.
 The model agrees with the transistors within 0.26 to 0.58 dB at the four corners (model_agreement,
 at most 1 dB), and its own gain at tt is 26.06 dB. Its records, made outside CI with `make
 model-calibration` and `make model-response`, are in doc/records: over 1,000 random offsets at tt
-the calibration leaves at most 1.81 mV in reception on the model, and the model gives 21.0 dB of
+the calibration leaves at most 1.81 mV in reception on the model, and the model gives 21.03 dB of
 rejection at 20 MHz against 20.75 dB from rej. sar_bench, sar_reset and the OpenROAD flow of cal_sar
 pass (no route violation, worst setup slack 28.9 ns and worst hold slack 0.12 ns over the slow and
 fast corners with a 5% derate).
@@ -161,19 +164,24 @@ runs; on this machine eight ngspice runs side by side each took about 10% longer
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| cal | 64 | 135.1 | 2.7 |
-| cg | 8 | 88.8 | 14.2 |
-| hold | 4 | 8.3 | 2.3 |
-| iip3 | 1 | 16.1 | 16.1 |
-| nf | 4 | 0.2 | 0.1 |
-| npath | 1 | 7.7 | 7.7 |
-| phase | 30 | 10.9 | 0.4 |
+| cal | 64 | 136.3 | 2.9 |
+| cg | 8 | 101.5 | 16.5 |
+| hold | 4 | 9.0 | 2.5 |
+| iip3 | 1 | 17.1 | 17.1 |
+| model | 4 | 46.9 | 14.6 |
+| model_gain | 1 | 0.2 | 0.2 |
+| nf | 4 | 0.3 | 0.1 |
+| npath | 1 | 7.9 | 7.9 |
+| phase | 30 | 9.7 | 0.4 |
 | power | 1 | 1.4 | 1.4 |
-| rej | 1 | 18.1 | 18.1 |
-| rx | 1 | 16.2 | 16.2 |
-| stab | 4 | 0.2 | 0.0 |
-| startup | 4 | 0.5 | 0.1 |
-| all | 123 | 303.6 | |
+| rej | 1 | 18.0 | 18.0 |
+| rx | 1 | 16.8 | 16.8 |
+| sar_bench | 1 | 0.1 | 0.1 |
+| sar_flow | 1 | 1.5 | 1.5 |
+| sar_reset | 1 | 0.0 | 0.0 |
+| stab | 4 | 0.2 | 0.1 |
+| startup | 4 | 0.6 | 0.2 |
+| all | 131 | 367.4 | |
 
 | Bench | Simulated time a run |
 |---|---|
@@ -188,14 +196,20 @@ runs; on this machine eight ngspice runs side by side each took about 10% longer
 | phase | 16 ns (phase_gen and mixer) |
 | nf, stab | AC and noise analyses, no transient |
 | startup | 11 us with no clock |
+| model | block simulations (AC, operating points and 20 LO periods of the LNA alone), the model in Icarus, and the cg deck (0.8 us with the LO running) |
+| model_gain | the same without the cg deck |
+| sar_bench, sar_reset | Icarus: 4.4 us of cal_sar with seven instances of the model, and 0.65 us of cal_sar alone |
+| sar_flow | the OpenROAD flow on cal_sar with 2 cores, then one OpenSTA session for each corner |
 
-The whole of `.ci/run` took 48 minutes on 8 cores (11:26 to 12:14 UTC, 2026-12-20), and
-`/usr/bin/time` around it counted 304 CPU minutes (18,147 s user and 77 s system, every
-configuration, the build and the tests), within the ceiling of 450 CPU minutes and 70 minutes but
-above the aim of 240 CPU minutes, so ci_cpu_minutes stands in `signoff/pending` with that figure.
-signoff starts the runs in the order of the locked rows, so rx and iip3 start once the 64 cal runs
-have been handed out, 32 minutes into the run, and end it 16 minutes later. The cal bench is the
-largest share (135 minutes), mostly its 100 ns receptions with the LO running.
+The whole of `.ci/run` on commit 6b5c4ed took 51 minutes on 8 cores (17:48 to 18:39 UTC,
+2026-12-20), and `/usr/bin/time` around it counted 366 CPU minutes (21,845 s user and 106 s system,
+every configuration, the build and the tests), within the ceiling of 450 CPU minutes and 80 minutes
+but above the aim of 240 CPU minutes, so ci_cpu_minutes stands in `signoff/pending` with that
+figure. signoff starts the runs in the order of the locked rows, so rx, iip3 and the four model runs
+start once the 64 cal runs have been handed out, 33 to 34 minutes into the run, and rx and iip3 end
+it 17 minutes later. The model bench adds 47 CPU minutes, nearly all of it its cg deck at each
+corner, and ends within the tail of rx. The cal bench is still the largest share (136 minutes),
+mostly its 100 ns receptions with the LO running.
 
 What was done for the time since the first cut:
 - The cal bench runs the search with cal_sar and the reception of rx_analog in separate decks that

@@ -43,7 +43,7 @@ with its parameters from block simulations at the corner. The logic rows come fr
 Icarus and from its routed layout.
 
 <!-- results table: written by tools/datasheet_table.py, do not edit by hand -->
-RUN_SENTENCE
+From the clean-clone run of `.ci/run` on commit 6b5c4ed, 2026-12-20 (`signoff run signoff/leemix.toml`, SIGNOFF OPEN with only the listed fault miss open).
 
 | Row | Limit | tt_1v20_27C | ss_1v08_85C | ff_1v32_m40C | ss_1v08_m40C | From |
 |---|---|---|---|---|---|---|
@@ -110,8 +110,11 @@ at most 0.13 dB across the band at any corner, while the corners spread it from 
 ![Conversion gain over the band](img/gain_band.png)
 
 Gain against the offset of the tone from the LO, from the model at tt (`make model-response`),
-with the transistor figures at the LO (cg) and at 20 MHz (cg less rej) on it. The model puts the -3 dB offset at 2.8 MHz and gives 21.0 dB of
-rejection at 20 MHz, where rej gives 20.75 dB on the transistors.
+with the transistor figures at the LO (cg) and at 20 MHz (cg less rej) on it. The model puts the -3 dB offset at 2.76 MHz and gives 21.03 dB of
+rejection at 20 MHz, where rej gives 20.75 dB on the transistors. The model's settled gain at the LO
+is 26.35 dB, while the stepped tone of cg, averaged 150 to 250 ns after each step, reads 26.06 dB on
+the same model. The N-path has not quite settled by then, so the cg figures lie about 0.3 dB below
+the settled gain, on the model and on the transistors alike.
 
 ![Baseband response](img/baseband_response.png)
 
