@@ -66,23 +66,17 @@ module sar_reset;
         end
     endtask
 
-    // FALLING EDGE FROM 1, IN THE HIGH HALF OF CALCLK
-    initial begin
-        rst_n[0] = 1'b1;
-        #130 expect_unknown_before(0);
-        rst_n[0] = 1'b0;
-        #(SAMPLE) count(0, "as RST_N fell from 1");
-        hold_in_reset(0);
-    end
+    task automatic fall_after(input int unit, input logic start, input real delay, input string when);
+        rst_n[unit] = start;
+        #(delay) expect_unknown_before(unit);
+        rst_n[unit] = 1'b0;
+        #(SAMPLE) count(unit, when);
+        hold_in_reset(unit);
+    endtask
 
-    // FALLING EDGE FROM X, IN THE LOW HALF
-    initial begin
-        rst_n[1] = 1'bx;
-        #260 expect_unknown_before(1);
-        rst_n[1] = 1'b0;
-        #(SAMPLE) count(1, "as RST_N fell from x");
-        hold_in_reset(1);
-    end
+    // FALLING EDGES FROM 1 IN THE HIGH HALF OF CALCLK, AND FROM X IN THE LOW HALF
+    initial fall_after(0, 1'b1, 130, "as RST_N fell from 1");
+    initial fall_after(1, 1'bx, 260, "as RST_N fell from x");
 
     // LOW FROM TIME ZERO, CALCLK RUNNING
     initial begin

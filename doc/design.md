@@ -72,8 +72,8 @@ model_gain bench is the same without the transistor run, so that the LNA fault c
 model's own gain without a cg run.
 
 sar_bench runs fourteen calibrations of cal_sar around seven instances of the model, one of them
-cut short by a reset during a strobe, with input offsets of 0, 1, 16, 32 and 48 codes of either sign, comparator offsets of 1.5 mV of either sign and
-RST_N released at seven CALCLK phases. It checks every decision against an exact solution of the
+cut short by a reset during a strobe, with input offsets of 0, 1, 16, 32 and 48 codes of either
+sign, comparator offsets of 1.5 mV of either sign and RST_N released at seven CALCLK phases. It checks every decision against an exact solution of the
 calibration network, the final codes against an ideal search, DONE on the 15th clock and the pins in
 each phase. sar_reset starts cal_sar with every register unknown and counts unknown output bits
 after reset. sar_flow runs the stock OpenROAD flow for ihp-sg13g2 on cal_sar (flow/cal_sar) with

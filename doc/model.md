@@ -39,8 +39,10 @@ C_out carries from one path into the next.
 ## Parameters
 
 The model bench (`python3 -m meas.model`) simulates each block on signoff's netlist at the corner
-and writes the parameters as `model_params.svh` in its run folder. The defaults in the model are
-from a run at tt_1v20_27C.
+and writes the parameters as `model_params.svh` in its run folder. The defaults in the model, and
+the column below, are from the model_gain bench at tt_1v20_27C on the schematics with the mixer
+extracted (a one-off `signoff sim` on the working tree of 05616d1, which gave the same parameters as
+`make model-calibration` on that commit).
 
 | Parameter | Block simulation | tt_1v20_27C |
 |---|---|---|
@@ -63,13 +65,14 @@ model_agreement, at every corner, and the model's own gain at tt is a row of the
 (model_gain). The datasheet lists both for the final run.
 
 The planted LNA fault (feedback resistor at a fifth of its value) moves the model's own gain from
-26.1 to 21.3 dB at tt in one-off runs on a patched copy. That still meets the 18 dB of model_gain,
+26.1 to 21.3 dB at tt in one-off model_gain runs on a patched copy. That still meets the 18 dB of model_gain,
 so the fault entry aimed at that row is a listed miss in signoff/pending, and noise_figure is what
 catches the fault.
 
-Without LNA_COUT the model read 0.97 dB above the transistors at tt. With it the difference fell to
-about 0.3 dB, because the capacitance at the RF node carries charge from one path into the next at
-each quarter.
+Without LNA_COUT the model read 0.97 dB above the transistors at tt in a one-off run of the model
+bench (Design failures, "Model read 1 dB above the transistors"). With it the clean-clone run of
+6b5c4ed gives 0.26 dB at tt and at most 0.58 dB at the other corners, because the capacitance at the
+RF node carries charge from one path into the next at each quarter.
 
 ## What the model leaves out
 
