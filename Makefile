@@ -1,4 +1,6 @@
 CELLS := lna phase_gen mixer bb_amp cal_dac cal_mux comparator bias
+# Cells still drawn by tools/mksch.py from their device lists; the others are drawn by hand
+LISTED := phase_gen mixer cal_dac cal_mux comparator bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -62,11 +64,11 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 
 # The schematics are drawn from the device lists and committed. Redraw after editing a list.
 schematics:
-	for cell in $(CELLS); do $(PYTHON) tools/mksch.py cells/devices/$$cell.txt cells/$$cell.sch || exit 1; done
+	for cell in $(LISTED); do $(PYTHON) tools/mksch.py cells/devices/$$cell.txt cells/$$cell.sch || exit 1; done
 
 check-schematics:
 	@mkdir -p build/drawn
-	@for cell in $(CELLS); do \
+	@for cell in $(LISTED); do \
 	  $(PYTHON) tools/mksch.py cells/devices/$$cell.txt build/drawn/$$cell.sch || exit 1; \
 	  cmp -s build/drawn/$$cell.sch cells/$$cell.sch || { echo "cells/$$cell.sch is not drawn from cells/devices/$$cell.txt"; exit 1; }; \
 	done
