@@ -10,11 +10,13 @@ Cblock block rfin 100p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfin) v(outip) v(outin) v(outqp) v(outqn)
+save v(source) v(block) v(rfin) v(outip) v(outin) v(outqp) v(outqn)
 tran 100p 800n 0 100p
 let rfin = v(rfin)
+let source = v(source)
+let block = v(block)
 let outi = v(outip) - v(outin)
 let outq = v(outqp) - v(outqn)
-wrdata cg.dat rfin outi outq
+wrdata cg.dat rfin source block outi outq
 .endc
 .end

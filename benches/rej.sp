@@ -2,7 +2,8 @@
 .include benches/reception.inc
 
 * RF SOURCE
-* The LO tone of cg until 800 ns, then the same amplitude at LO + 20 MHz
+* The LO tone of cg until 800 ns, then the same amplitude at LO + 20 MHz, read from 300 ns after the
+* change, once the N-path has settled to it
 Bsource source 0 V = time < 800n ? 1m * cos(2*pi*flo*time + (time < 300n ? 0 : (time < 550n ? pi/2 : pi))) : 1m * cos(2*pi*(flo + 20meg)*time)
 Rsource source block 50
 Cblock block rfin 100p
@@ -11,7 +12,7 @@ Cblock block rfin 100p
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(outip) v(outin) v(outqp) v(outqn)
-tran 100p 1150n 0 100p
+tran 100p 1300n 0 100p
 let rfin = v(rfin)
 let outi = v(outip) - v(outin)
 let outq = v(outqp) - v(outqn)

@@ -1,4 +1,5 @@
-"""I/Q phase error from LO pulse centres, and the splitter's true/complement skew."""
+"""I/Q phase error and the spacing of each opposite pair from LO pulse centres, and the splitter's
+true/complement skew."""
 import argparse
 import os
 import sys
@@ -12,8 +13,8 @@ def pulse_centres(time, values, level):
     return np.array([(rise + fall) / 2 for rise, fall in pulses(time, values, level)])
 
 
-def phase_error(time, phases, level, period, periods):
-    """Q phase minus I phase less 90 degrees, from the last whole periods of the four LO pulses."""
+def centre_phasors(time, phases, level, period, periods):
+    """Unit phasors of the pulse centres of each LO phase over the last whole periods."""
     start = time[-1] - (periods + 1.5) * period
     if start < time[0]:
         raise MeasurementError("record shorter than the periods asked for")
@@ -24,12 +25,27 @@ def phase_error(time, phases, level, period, periods):
         if found.size < periods:
             raise MeasurementError(f"{found.size} pulses found, {periods} needed")
         centres.append(found[:periods])
-    lo0, lo90, lo180, lo270 = (np.exp(2j * np.pi * found / period) for found in centres)
+    return [np.exp(2j * np.pi * found / period) for found in centres]
+
+
+def wrapped(degrees):
+    return float((degrees + 180.0) % 360.0 - 180.0)
+
+
+def phase_error(time, phases, level, period, periods):
+    """Q phase minus I phase less 90 degrees, from the last whole periods of the four LO pulses."""
+    lo0, lo90, lo180, lo270 = centre_phasors(time, phases, level, period, periods)
     half_turn = np.exp(-1j * np.pi)
     i_phasor = np.mean(lo0) + np.mean(lo180 * half_turn)
     q_phasor = np.mean(lo90) + np.mean(lo270 * half_turn)
-    error = np.degrees(np.angle(q_phasor / i_phasor)) - 90.0
-    return float((error + 180.0) % 360.0 - 180.0)
+    return wrapped(np.degrees(np.angle(q_phasor / i_phasor)) - 90.0)
+
+
+def pair_spacing(time, phases, level, period, periods):
+    """LO180 after LO0 and LO270 after LO90, each less 180 degrees."""
+    lo0, lo90, lo180, lo270 = centre_phasors(time, phases, level, period, periods)
+    return tuple(wrapped(np.degrees(np.angle(np.mean(late) / np.mean(early))) - 180.0)
+                 for early, late in ((lo0, lo180), (lo90, lo270)))
 
 
 def splitter_skew(time, true_clock, complement, level, start):
@@ -58,9 +74,12 @@ def main(argv=None):
         record = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record), names)
         time = record["time"]
         period = 1.0 / flo
-        error = phase_error(time, [record[name] for name in names[1:5]], vdd / 2, period, args.periods)
+        phases = [record[name] for name in names[1:5]]
+        error = phase_error(time, phases, vdd / 2, period, args.periods)
+        pair_i, pair_q = pair_spacing(time, phases, vdd / 2, period, args.periods)
         skew = splitter_skew(time, record["clkt"], record["clkc"], vdd / 2, time[-1] - args.periods * period)
-        report(error_deg=error, skew_ps=skew * 1e12)
+        report(error_deg=error, pair_i_deg=pair_i, pair_q_deg=pair_q, pair_deg=max(pair_i, pair_q, key=abs),
+               skew_ps=skew * 1e12)
     except MeasurementError as error:
         print(f"phase: {error}", file=sys.stderr)
         return 1

@@ -26,13 +26,15 @@ def stepped_tone(flo, amplitude, offset, wanted, image, ends, step=5e-12):
     return {"time": time, "rfin": rfin, "outi": baseband.real, "outq": baseband.imag}
 
 
-def lo_pulses(flo, vdd, q_delay, cycles=12, step=1e-12, edge=20e-12):
-    """Four 25% LO pulse trains, LO90 and LO270 delayed by q_delay beyond a quarter period."""
+def lo_pulses(flo, vdd, q_delay, cycles=12, step=1e-12, edge=20e-12, delays=None):
+    """Four 25% LO pulse trains, LO90 and LO270 delayed by q_delay beyond a quarter period, and each
+    phase named in delays by its own extra delay."""
+    delays = delays or {}
     period = 1 / flo
     time = np.arange(0.0, cycles * period, step)
     record = {"time": time}
     for index, name in enumerate(["lo0", "lo90", "lo180", "lo270"]):
-        start = index * period / 4 + (q_delay if index % 2 else 0.0) + period / 8
+        start = index * period / 4 + (q_delay if index % 2 else 0.0) + period / 8 + delays.get(name, 0.0)
         phase = np.mod(time - start, period)
         rise = np.clip(phase / edge, 0, 1)
         fall = np.clip((phase - period / 4) / edge, 0, 1)

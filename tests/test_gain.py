@@ -138,3 +138,68 @@ def test_rejection_command_prints_rejection_alone(tmp_path, monkeypatch, capsys)
     assert gain.main(["rej.dat", "--ends", "300e-9,550e-9,700e-9", "--span", "100e-9",
                       "--offset-tone", "20e6", "--offset-window", "700e-9:800e-9"]) == 0
     assert capsys.readouterr().out.startswith("rejection_db = ")
+
+
+def matched_record(pin_impedance, ends, block_farads=100e-12, step=5e-12):
+    record = stepped_tone(FLO, 0.5e-3, 0.0, 0.010, 0.0, ends, step)
+    time = record["time"]
+    theta = np.select([time < ends[0], time < ends[1]], [0.0, math.pi / 2], math.pi)
+    load = pin_impedance + 1 / (2j * math.pi * FLO * block_farads)
+    current = 1e-3 * np.exp(1j * theta) / (50 + load)
+    carrier = np.exp(2j * math.pi * FLO * time)
+    record["source"] = (1e-3 * np.exp(1j * theta) * carrier).real
+    record["block"] = (current * load * carrier).real
+    record["rfin"] = (current * pin_impedance * carrier).real
+    return record, load
+
+
+def test_input_match_known_answer():
+    record, load = matched_record(80 - 12j, ENDS)
+    impedance, s11 = gain.input_match(record, FLO, ENDS, 100e-9)
+    assert impedance == pytest.approx(80 - 12j, abs=0.2)
+    assert s11 == pytest.approx(20 * math.log10(abs((load - 50) / (load + 50))), abs=0.02)
+    assert s11 == pytest.approx(-11.96, abs=0.05)
+
+
+def test_input_match_low_and_high_impedance_differ_in_sign_of_reflection():
+    _, low = gain.input_match(matched_record(25.0, ENDS)[0], FLO, ENDS, 100e-9)
+    _, high = gain.input_match(matched_record(100.0, ENDS)[0], FLO, ENDS, 100e-9)
+    assert low == pytest.approx(-9.6, abs=0.2)
+    assert high == pytest.approx(-9.5, abs=0.2)
+    record, _ = matched_record(80 - 12j, ENDS)
+    record["source"], record["block"] = record["block"], record["source"]
+    assert gain.input_match(record, FLO, ENDS, 100e-9)[0].real < 0
+
+
+def test_input_match_command_needs_the_source_columns(tmp_path, monkeypatch, capsys):
+    record, _ = matched_record(80 - 12j, ENDS)
+    del record["source"]
+    write(tmp_path / "cg.dat", record)
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    monkeypatch.chdir(tmp_path)
+    assert gain.main(["cg.dat", "--ends", ",".join(map(str, ENDS)), "--span", "100e-9",
+                      "--figures", "gain_db,s11_db"]) == 1
+    assert "missing columns source" in capsys.readouterr().err
+
+
+def test_fitted_steps_read_the_settled_gain():
+    record = stepped_tone(FLO, 0.5e-3, 0.004, 0.010, 0.0005, ENDS)
+    time = record["time"]
+    settling = np.ones_like(time)
+    for start in (0.0, ENDS[0], ENDS[1]):
+        inside = time >= start
+        settling[inside] = 1 - np.exp(-(time[inside] - start) / 56e-9)
+    # each step relaxes from the previous one with tau 56 ns
+    baseband = record["outi"] + 1j * record["outq"]
+    previous = np.concatenate([[0], baseband[:-1]])
+    relaxed = baseband.copy()
+    for index, start in enumerate((0.0, ENDS[0], ENDS[1])):
+        inside = time >= start
+        before = relaxed[np.searchsorted(time, start) - 1] if start > 0 else 0
+        relaxed[inside] = baseband[inside] + (before - baseband[inside]) * np.exp(-(time[inside] - start) / 56e-9)
+    record["outi"], record["outq"] = relaxed.real, relaxed.imag
+    plain, _, _, _ = gain.step_figures(record, FLO, ENDS, 100e-9)
+    fitted, sideband, _, _ = gain.step_figures(record, FLO, ENDS, 200e-9, fit=True)
+    assert fitted == pytest.approx(20.0, rel=0.002)
+    assert plain < 0.99 * fitted
+    assert 20 * math.log10(sideband) == pytest.approx(26.02, abs=0.1)

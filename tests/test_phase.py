@@ -77,3 +77,40 @@ def test_command_prints_error(tmp_path, monkeypatch, capsys):
     assert phase.main(["phase.dat"]) == 0
     out = capsys.readouterr().out
     assert "error_deg = 1.0" in out
+
+
+def spacing_of(record, periods=8):
+    names = ["lo0", "lo90", "lo180", "lo270"]
+    return phase.pair_spacing(record["time"], [record[name] for name in names], 0.6, PERIOD, periods)
+
+
+def test_pair_spacing_of_ideal_phases_reads_zero():
+    assert spacing_of(lo_pulses(FLO, 1.2, 0.0)) == (pytest.approx(0.0, abs=0.01), pytest.approx(0.0, abs=0.01))
+
+
+def test_late_lo180_widens_the_i_pair_alone():
+    pair_i, pair_q = spacing_of(lo_pulses(FLO, 1.2, 0.0, delays={"lo180": 3e-12}))
+    assert pair_i == pytest.approx(1.002, abs=0.01)
+    assert pair_q == pytest.approx(0.0, abs=0.01)
+
+
+def test_late_lo90_narrows_the_q_pair_and_moves_iq_by_half():
+    record = lo_pulses(FLO, 1.2, 0.0, delays={"lo90": 6e-12})
+    pair_i, pair_q = spacing_of(record)
+    assert pair_i == pytest.approx(0.0, abs=0.01)
+    assert pair_q == pytest.approx(-2.005, abs=0.01)
+    assert error_of(record) == pytest.approx(1.002, abs=0.01)
+
+
+def test_pair_spacing_command_reports_the_worse_pair(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", str(FLO))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    for delays, worse in (({"lo180": 3e-12, "lo270": -6e-12}, -2.005), ({"lo180": -6e-12, "lo270": 3e-12}, -2.005)):
+        record = lo_pulses(FLO, 1.2, 0.0, delays=delays)
+        record["clkt"] = square(record["time"], PERIOD / 2, 0.0)
+        record["clkc"] = 1.2 - record["clkt"]
+        write(tmp_path / "phase.dat", record)
+        assert phase.main(["phase.dat"]) == 0
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(lines["pair_deg"]) == pytest.approx(worse, abs=0.01)
