@@ -7,22 +7,29 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27C
 CROSSING_JOBS ?= $(shell nproc)
 
-LAYOUTS := phase_gen mixer
+LAYOUTS := phase_gen mixer bb_amp
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# TOOLS
+# A recipe names what it lacks in one line, before the tool would fail somewhere deeper
+need = $(if $(shell command -v $(1) 2>/dev/null),,$(error $(1) is not on PATH; $(2)))
+need_pdk = $(if $(wildcard $(PDK_ROOT)/ihp-sg13g2),,$(error PDK_ROOT must name the folder that holds ihp-sg13g2, for example export PDK_ROOT=/opt/pdk))
+need_python = $(if $(shell $(1) -c "import $(2)" 2>/dev/null && echo yes),,$(error $(1) has no module $(2); $(3)))
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOOPS := build/netlist/bb_amp_loop.spice build/netlist/lna_loop.spice
 
-.PHONY: all netlists rtl gds layout-images schematics check-schematics test check-meas signoff rx crossings trim-compare \
+.PHONY: all netlists rtl gds layout-images schematics check-schematics test check-meas signoff rx crossings trim-compare settle-records \
 	model-params model-response model-calibration power-blocks clean
 
 all: netlists rtl gds
 
-netlists: $(NETLISTS) $(LOOPS)
+netlists: $(NETLISTS) $(LOOPS) build/netlist/bb_amp_drawn.spice
 
 # xschem comments out the top cell's .subckt lines; restore them for the benches
 build/netlist/%.spice: cells/%.sch
+	@: $(call need_pdk) $(call need,xschem,the schematics are netlisted by xschem)
 	@mkdir -p build/netlist build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
@@ -41,6 +48,11 @@ build/netlist/lna_loop.spice: build/netlist/lna.spice
 	    -e 's/^XRF D /XRF DF /' $< > $@
 	grep -q '^XRF DF ' $@
 
+# bb_amp without its wire loads, which its extraction replaces; its LVS reads this copy
+build/netlist/bb_amp_drawn.spice: build/netlist/bb_amp.spice
+	sed -e '/^XCPO[PN] /d' $< > $@
+	! grep -q cparasitic $@
+
 # LAYOUT
 # Each drawn cell is one KLayout script placing the PDK's PCells; the GDS stays in build/
 gds: $(LAYOUTS:%=build/gds/%.gds)
@@ -49,6 +61,7 @@ gds: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/phase_gen.gds: cells/devices/phase_gen.txt
 
 build/gds/%.gds: layout/%.py
+	@: $(call need_pdk) $(call need_python,$(PYTHON_EXE),klayout,set PYTHON_EXE to a Python with the klayout module)
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) $< $@
 
@@ -59,6 +72,7 @@ layout-images: gds
 rtl: build/rtl/cal_sar.vvp
 
 build/rtl/cal_sar.vvp: rtl/cal_sar.sv
+	@: $(call need,iverilog,Icarus Verilog 13 builds the calibration logic)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
@@ -74,11 +88,13 @@ check-schematics:
 	done
 
 check-meas:
+	@: $(call need_python,$(PYTHON),pytest,$(PYTHON) -m pip install pytest numpy) $(call need_python,$(PYTHON),numpy,$(PYTHON) -m pip install numpy)
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, so the small ones finish within the long one; each log is
 # printed once all have ended, then the list of open items.
 signoff: all
+	@: $(call need,signoff,the sign-off command is part of the chip machine image) $(call need,ngspice,ngspice 45 with XSPICE runs the benches)
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -92,8 +108,10 @@ signoff: all
 
 test: all check-schematics check-meas signoff
 
+# The main job at one corner: about 17 minutes at tt, with progress every half minute and a plot of I and Q
 rx: all
-	signoff sim signoff/leemix.toml rx --corner $(CORNER)
+	@: $(call need,signoff,the sign-off command runs the bench) $(call need,ngspice,ngspice 45 with XSPICE and d_cosim runs the bench)
+	$(PYTHON) tools/rx_run.py --corner $(CORNER)
 
 # Each block's short benches at the crossings of process, supply, temperature and passives
 # that the locked corners leave out, once, outside CI. The note names the commit it ran.
@@ -121,6 +139,28 @@ trim-compare: all
 	      "$$(cat build/trim_compare/commit.txt)" "$$(date -u +%Y-%m-%d)"; \
 	  $(PYTHON) tools/cal_compare.py build/trim_compare/run; } > build/trim_compare/offset_trim.md
 	mv build/trim_compare/offset_trim.md doc/offset_trim.md
+
+# cg and cal as CI runs them, beside the same benches long enough to settle (3 us of stepped tone,
+# 400 ns of reception), at tt and ss_1v08_m40C with 4 samples. Outside CI: about 250 CPU minutes.
+SETTLE_JOBS ?= $(shell nproc)
+settle-records: all
+	@mkdir -p build/settle doc/records
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas layout || echo ' with uncommitted changes')" > build/settle/commit.txt
+	{ cat signoff/leemix.toml; \
+	  printf '\n[[bench]]\nname = "cg_long"\ndeck = "benches/cg_long.sp"\nminutes = 240\n'; \
+	  printf 'post = "python3 -m meas.gain cg_long.dat --ends 1e-6,2e-6,3e-6 --span 150e-9 --fit --figures gain_db,sideband_db"\n'; \
+	  printf '\n[[bench]]\nname = "cal_long"\ncommand = "python3 -m meas.cal --flo 928e6 --reception 400e-9"\n'; \
+	  printf 'cell = ["lna", "phase_gen", "mixer", "bb_amp", "cal_dac", "cal_mux", "comparator", "bias"]\n'; \
+	  printf '\n[[spec]]\nname = "cg_long_gain"\nfigure = "cg_long.gain_db"\nstretch = true\nat = { flo = 928e6 }\n'; \
+	  printf '\n[[spec]]\nname = "cal_long_offset"\nfigure = "cal_long.offset_i_mv"\nstretch = true\nsamples = 16\nstatistic = "3sigma"\n'; \
+	  printf 'corners = ["tt_1v20_27C", "ss_1v08_m40C"]\n'; } > build/settle/leemix.toml
+	signoff sim build/settle/leemix.toml cg cg_long cal cal_long --corner tt_1v20_27C,ss_1v08_m40C --at flo=928e6 \
+	    --samples 4 -j $(SETTLE_JOBS) --out build/settle/run | tee build/settle/run.log
+	{ printf '# Settled figures\n\nThis record is written by `make settle-records` (tools/settle_compare.py); edit those, not the record.\n\n'; \
+	  printf 'From commit %s, %s: cg and cal as CI runs them, against cg with 1 us steps and cal with 400 ns of reception, at 928 MHz, phase_gen and mixer extracted, the other blocks from their schematics, samples 1 to 4 of each corner.\n\n' \
+	      "$$(cat build/settle/commit.txt)" "$$(date -u +%Y-%m-%d)"; \
+	  $(PYTHON) tools/settle_compare.py build/settle/run; } > build/settle/settling.md
+	mv build/settle/settling.md doc/records/settling.md
 
 # RECORDS ON THE MODEL
 # Outside CI. The parameters come from the model bench's block simulations at typical, and each

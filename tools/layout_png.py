@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """A PNG of a drawn cell, all layers with the PDK's layer colours, for the datasheet."""
 import argparse
+import math
 import os
 import sys
 
@@ -28,9 +29,26 @@ def main(argv=None):
     view.load_layer_props(properties)
     view.max_hier()
     box = view.active_cellview().layout().top_cell().dbbox()
-    height = max(1, int(args.width * box.height() / max(box.width(), 1e-9)))
+
+    # SCALE BAR
+    # A ruler under the cell, of the round length nearest a fifth of its width
+    length = 10 ** math.floor(math.log10(box.width() / 5))
+    for step in (2, 5, 10):
+        if length * step <= box.width() / 5:
+            best = length * step
+    length = max(length, locals().get("best", length))
+    below = 0.08 * box.width()
+    ruler = lay.Annotation()
+    ruler.p1 = db.DPoint(box.left, box.bottom - below / 2)
+    ruler.p2 = db.DPoint(box.left + length, box.bottom - below / 2)
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.fmt = f"{length:g} um"
+    view.insert_annotation(ruler)
+    frame = db.DBox(box.left, box.bottom - below, box.right, box.top)
+
+    height = max(1, int(args.width * frame.height() / max(frame.width(), 1e-9)))
     view.resize(args.width, height)
-    view.zoom_box(box.enlarged(0.02 * box.width(), 0.02 * box.height()))
+    view.zoom_box(frame.enlarged(0.02 * frame.width(), 0.02 * frame.height()))
     view.save_image(args.png, args.width, height)
     if not os.path.isfile(args.png):
         print(f"layout_png: {args.png} was not written", file=sys.stderr)
