@@ -14,7 +14,18 @@ Cblock block rfin 100p
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(outip) v(outin) v(outqp) v(outqn) v(done)
+
+* Stop every 25 ns and resume, so the log shows how far the run has come
+let mark = 25n
+stop when time > $&mark
 tran 1n 2.151u 0 4n
+while mark < 2.151u
+  delete all
+  let mark = mark + 25n
+  stop when time > $&mark
+  resume
+end
+
 let rfin = v(rfin)
 let outi = v(outip) - v(outin)
 let outq = v(outqp) - v(outqn)
