@@ -1,5 +1,10 @@
 `timescale 1ns / 1ps
 
+// Testbench code: blocking assignments in clocked blocks, variables set where declared and again at reset
+/* verilator lint_off BLKSEQ */
+/* verilator lint_off PROCASSINIT */
+/* verilator lint_off DECLFILENAME */
+
 package sar_bench_setup;
 
     // MODEL AT tt_1v20_27C
@@ -14,6 +19,7 @@ package sar_bench_setup;
     localparam real AMP_POLE  = 14.60e6;
     localparam real VCM_RATIO = 0.300;
     localparam real DAC_LSB   = -0.1423e-3;
+    localparam real RFIN_DC   = 0.6375;
 
     // The model runs at 50 ps steps to keep the bench near 5 s. The reference below solves the
     // same network exactly, and DECISION_MARGIN covers the difference from the Euler steps.
@@ -29,6 +35,7 @@ package sar_bench_setup;
 
     // SEARCH
     localparam int  MID_CODE  = 32;
+    localparam logic [5:0] MID_WORD = 6'd32;
     localparam real CODE      = -DAC_LSB;                        // V of input offset per code
     localparam real NG_CAL    = 1 + AMP_GAIN * R1 / (R1 + RSW);
     localparam real DECISION_MARGIN = 2e-6;                      // V at the amplifier output
@@ -57,16 +64,20 @@ module sar_unit #(
     import sar_bench_setup::*;
 
     logic rst_n = 1'b1;
+    /* verilator lint_off UNUSEDSIGNAL */
     real  outip, outin, outqp, outqn;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic done;
     wire  [16:0] outputs = {dut.dac_i, dut.dac_q, dut.sel_q, dut.cmp_clk, dut.lo_hold, dut.lna_en, done};
 
+    // RFIN names its package, because Icarus takes an imported name in a port connection for an
+    // implicit one-bit wire
     leemix_model #(
         .LNA_GAIN(LNA_GAIN), .LNA_A3(LNA_A3), .LNA_ROUT(LNA_ROUT), .RSW(RSW), .CBB(CBB), .CSHUNT(CSHUNT),
-        .R1(R1), .AMP_GAIN(AMP_GAIN), .AMP_POLE(AMP_POLE), .VCM_RATIO(VCM_RATIO),
+        .R1(R1), .AMP_GAIN(AMP_GAIN), .AMP_POLE(AMP_POLE), .VCM_RATIO(VCM_RATIO), .RFIN_DC(RFIN_DC),
         .OFFSET_I(OFFSET_I), .OFFSET_Q(OFFSET_Q), .DAC_LSB(DAC_LSB), .CMP_OFFSET(CMP_OFFSET), .STEP(STEP)
     ) dut (
-        .VDD(1.2), .VSS(0.0), .RFIN(0.0), .CLK2X(1'b0), .CALCLK(calclk), .RST_N(rst_n),
+        .VDD(1.2), .VSS(0.0), .RFIN(sar_bench_setup::RFIN_DC), .CLK2X(1'b0), .CALCLK(calclk), .RST_N(rst_n),
         .BIAS1(1'b0), .BIAS0(1'b0), .OUTIP(outip), .OUTIN(outin), .OUTQP(outqp), .OUTQN(outqn),
         .CAL_DONE(done)
     );
@@ -83,7 +94,7 @@ module sar_unit #(
     int  strobes = 0;
     int  done_edge;
     int  decision [1:12];                 // 0 or 1 from the reference, -1 for either
-    logic [5:0]  expected_i = MID_CODE, expected_q = MID_CODE;
+    logic [5:0]  expected_i = MID_WORD, expected_q = MID_WORD;
     logic [63:0] allowed_i, allowed_q;
     real worst_model_error = 0.0;
 
@@ -114,7 +125,7 @@ module sar_unit #(
     endfunction
 
     function automatic void expect_reset_state(input string phase);
-        expect_outputs(MID_CODE, MID_CODE, 1'b0, 1'b1, 1'b0, phase);
+        expect_outputs(MID_WORD, MID_WORD, 1'b0, 1'b1, 1'b0, phase);
         expect_true(dut.cmp_clk === 1'b0, $sformatf("%s: cmp_clk %b in reset", phase, dut.cmp_clk));
     endfunction
 
@@ -129,7 +140,7 @@ module sar_unit #(
     bit  ref_hold = 1'b1;
 
     function automatic real input_offset(input int channel, input int code);
-        return (channel ? OFFSET_Q : OFFSET_I) + (code - MID_CODE) * DAC_LSB;
+        return ((channel != 0) ? OFFSET_Q : OFFSET_I) + (code - MID_CODE) * DAC_LSB;
     endfunction
 
     task automatic settle(inout real diff, inout real out, input real offset, input bit hold, input real span);
@@ -161,8 +172,8 @@ module sar_unit #(
 
     always @(dut.dac_i or dut.dac_q or dut.lo_hold) begin
         reference_advance();
-        if (!$isunknown(dut.dac_i)) ref_code[0] = dut.dac_i;
-        if (!$isunknown(dut.dac_q)) ref_code[1] = dut.dac_q;
+        if (!$isunknown(dut.dac_i)) ref_code[0] = {26'd0, dut.dac_i};
+        if (!$isunknown(dut.dac_q)) ref_code[1] = {26'd0, dut.dac_q};
         ref_hold = (dut.lo_hold !== 1'b0);
     end
 
@@ -172,7 +183,9 @@ module sar_unit #(
     real settling;
 
     initial begin : settling_error
+        /* verilator lint_off UNUSEDSIGNAL */
         real diff, out;
+        /* verilator lint_on UNUSEDSIGNAL */
         diff = 0.0;
         out = 0.0;
         settle(diff, out, 1.0, 1'b1, PERIOD / 2 * 1e-9);
@@ -189,8 +202,8 @@ module sar_unit #(
         tolerance = 2 * settling * NG_CAL * CODE * (trial > previous ? trial - previous : previous - trial)
                     + DECISION_MARGIN;
         for (int keep = 0; keep < 2; keep++) begin
-            if (keep ? settled > -tolerance : settled < tolerance) begin
-                next = keep ? trial : trial & ~(1 << bit_index);
+            if ((keep != 0) ? settled > -tolerance : settled < tolerance) begin
+                next = (keep != 0) ? trial : trial & ~(1 << bit_index);
                 if (bit_index == 0) found[next] = 1'b1;
                 else found |= settled_codes(channel, bit_index - 1, next | (1 << (bit_index - 1)), trial);
             end
@@ -221,8 +234,8 @@ module sar_unit #(
         released = 1'b0;
         edge_count = 0;
         strobes = 0;
-        expected_i = MID_CODE;
-        expected_q = MID_CODE;
+        expected_i = MID_WORD;
+        expected_q = MID_WORD;
         if (!reset_seen) reset_time = $realtime;
         reset_seen = 1'b1;
         #(SAMPLE) expect_reset_state("RST_N fall");
@@ -241,8 +254,10 @@ module sar_unit #(
     end
 
     // STROBES
-    always @(posedge dut.cmp_clk) begin : strobe
-        int channel;
+    // Only after the first reset, because flops that start at random values in Verilator may
+    // raise a strobe at time zero.
+    always @(posedge dut.cmp_clk) if (reset_seen) begin : strobe
+        bit  channel;
         real value;
         strobes += 1;
         expect_true(calclk === 1'b0, "strobe while CALCLK is high");
@@ -269,7 +284,8 @@ module sar_unit #(
 
     // RISING EDGES
     task automatic take_decision(input int index);
-        int channel, bit_index;
+        bit channel;
+        int bit_index;
         logic observed;
         logic [5:0] code;
         channel = (index > 6);
@@ -319,12 +335,14 @@ module sar_unit #(
         #(phase) rst_n = 1'b1;
     endtask
 
+    // disable fork ends this unit's own waits only. Verilator's disable of a named block in a
+    // task ends that block in every unit.
     task automatic complete_run();
-        fork : wait_done
+        fork
             @(posedge done);
             repeat (TIMEOUT) @(posedge calclk);
         join_any
-        disable wait_done;
+        disable fork;
         #(SAMPLE);
         expect_true(done === 1'b1 && done_edge == DONE_EDGE,
                     $sformatf("DONE %b, rose on edge %0d", done, done_edge));

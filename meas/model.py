@@ -1,14 +1,17 @@
 """Parameters of the real-number model from block simulations, the model's conversion gain, and its difference from the transistors.
 
 Each block is simulated at the corner on signoff's netlist: the LNA's Thevenin from its pin voltage
-with the 50 ohm source connected, its output impedance at the LO taken as R parallel C, the switch resistance, the baseband capacitors, the amplifier's
-closed-loop gain and pole, and the DAC's step in the calibration state. The model then runs its
+with the 50 ohm source connected, its output impedance at the LO taken as R parallel C, the pin's own
+DC level, the switch resistance, the baseband capacitors, the amplifier's closed-loop gain, pole and
+output swing, and the DAC's step in the calibration state. An operating point that falls back to a
+transient one fails the bench. The model then runs its
 calibration and the tone at the LO stepped as in cg, in Icarus, and with --transistors the cg deck
 runs on rx_analog at the same corner.
 """
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -16,7 +19,7 @@ import numpy as np
 
 from meas import spice
 from meas.gain import step_figures
-from meas.nf import OPEN_DECK, SWITCH_DECK, deck
+from meas.nf import OPEN_DECK, deck
 from meas.waves import MeasurementError, db, env_float, load, phasor, report
 
 STEP_ENDS = (300e-9, 550e-9, 800e-9)
@@ -27,6 +30,8 @@ SMALL_TONE = 10e-3
 LARGE_TONE = 100e-3
 PROBE_HZ = 1e6
 MID_CODE = 32
+SWING_SPAN = 0.5
+SATURATED_SLOPE = 0.1
 
 LNA_TONE_DECK = """
 VDD vdd 0 {vdd}
@@ -40,10 +45,32 @@ Vload load 0 {vcm}
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let rfin_dc = v(rfin)
+print rfin_dc
 tran 2p {stop} 0 2p
 let rfin = v(rfin)
 let out = v(lnaout)
 wrdata {record} rfin out
+.endc
+"""
+
+# The baseband nodes that are not driven are held at the common mode through 1 Mohm, so that the
+# operating point converges without falling back to a transient one.
+SWITCH_DECK = """
+VDD vdd 0 {vdd}
+Vrf rf 0 {vcm}
+Vcm cm 0 {vcm}
+Vlo lo0 0 {vdd}
+Itest bb0 0 100u
+xmix 0 rf lo0 0 0 0 bb0 bb90 bb180 bb270 mixer
+R90 bb90 cm 1meg
+R180 bb180 cm 1meg
+R270 bb270 cm 1meg
+.control
+op
+let rsw_ohm = (v(rf) - v(bb0)) / 100u
+print rsw_ohm
 .endc
 """
 
@@ -83,6 +110,25 @@ ac dec 40 1e3 1e9
 let gain = mag(v(outp) - v(outn))
 let input_ohm = mag(v(inp) - v(inn)) / mag(2 * i(vinp))
 wrdata amplifier.dat gain input_ohm
+.endc
+"""
+
+SWING_DECK = """
+VDD vdd 0 {vdd}
+xbias vdd 0 0 0 ib_lna ib_i ib_q ib_dac_i ib_dac_q vcm vdd bias
+Vcm cmx 0 {cm}
+Vin inp cmx dc 0
+Einn inn cmx inp cmx -1
+xamp vdd 0 inp inn outp outn vcm ib_i trimp trimn bb_amp
+xdac vdd 0 0 0 0 0 0 d5 trimp trimn ib_dac_i cal_dac
+Vd5 d5 0 {vdd}
+.control
+set wr_singlescale
+set wr_vecnames
+dc vin {low} {high} 5m
+let outp = v(outp)
+let outn = v(outn)
+wrdata swing.dat outp outn
 .endc
 """
 
@@ -161,6 +207,13 @@ def tone_gain(record, flo, periods=5):
     return pin, out / pin
 
 
+def pin_bias(level, vdd):
+    """The LNA input's own DC level, which must lie inside the rails."""
+    if not 0 < level < vdd:
+        raise MeasurementError(f"LNA input bias {level:.4g} V is outside 0 to {vdd:.4g} V")
+    return level
+
+
 # BASEBAND
 def capacitors(floating_f, node_f):
     """Cbb and the shunt capacitance of a node, from the currents of one driven node with its partner held and driven."""
@@ -198,20 +251,67 @@ def dac_step(out_low, out_high, codes=63):
     return (out_high - out_low) / codes
 
 
-def parameters(lna, rsw, cbb, cshunt, amplifier, vcm_ratio, out_mid, out_low, out_high):
+def parameters(lna, rsw, cbb, cshunt, amplifier, vcm_ratio, swing_ratio, out_mid, out_low, out_high):
     """The model's parameters, input-referred where the model takes them so."""
-    lna_gain, lna_rout, lna_cout, lna_a3 = lna
+    lna_gain, lna_rout, lna_cout, lna_a3, rfin_dc = lna
     amplifier_gain, amplifier_pole, r1 = amplifier
     held = calibration_gain(amplifier_gain, r1, rsw)
     lsb = dac_step(out_low, out_high) / held
-    return dict(LNA_GAIN=lna_gain, LNA_A3=lna_a3, LNA_ROUT=lna_rout, LNA_COUT=lna_cout, RSW=rsw, CBB=cbb, CSHUNT=cshunt, R1=r1,
-                AMP_GAIN=amplifier_gain, AMP_POLE=amplifier_pole, VCM_RATIO=vcm_ratio,
-                OFFSET_I=out_mid / held, OFFSET_Q=out_mid / held, DAC_LSB=lsb)
+    return dict(LNA_GAIN=lna_gain, LNA_A3=lna_a3, LNA_ROUT=lna_rout, LNA_COUT=lna_cout, RFIN_DC=rfin_dc, RSW=rsw, CBB=cbb,
+                CSHUNT=cshunt, R1=r1, AMP_GAIN=amplifier_gain, AMP_POLE=amplifier_pole, VCM_RATIO=vcm_ratio,
+                SWING_RATIO=swing_ratio, OFFSET_I=out_mid / held, OFFSET_Q=out_mid / held, DAC_LSB=lsb)
+
+
+def swing(differential_in, positive, negative, vdd):
+    """Largest differential output over VDD, the smaller of its two peaks over a sweep of the input.
+
+    Each pin must stay within the rails, and at each end of the sweep the output must grow outward
+    by less than SATURATED_SLOPE of its slope about zero. Driven hard at its inputs the amplifier
+    folds back beyond its peak, so the output may also fall there.
+    """
+    vin = np.asarray(differential_in, dtype=float)
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    if vin.size < 21 or vin.size != positive.size or vin.size != negative.size or np.any(np.diff(vin) <= 0):
+        raise MeasurementError("swing sweep is not a rising list of inputs with both outputs")
+    if vin[0] >= 0 or vin[-1] <= 0:
+        raise MeasurementError("swing sweep does not cross zero")
+    if min(positive.min(), negative.min()) < -0.01 or max(positive.max(), negative.max()) > vdd + 0.01:
+        raise MeasurementError("an amplifier output lies beyond the rails")
+    out = positive - negative
+    middle = int(np.argmin(abs(vin)))
+    reach = max(1, vin.size // 20)
+    centre = abs(out[middle + reach] - out[middle - reach]) / (vin[middle + reach] - vin[middle - reach])
+    edge = max(1, vin.size // 10)
+    outward = [(abs(out[0]) - abs(out[edge])) / (vin[edge] - vin[0]),
+               (abs(out[-1]) - abs(out[-1 - edge])) / (vin[-1] - vin[-1 - edge])]
+    if not centre > 0 or max(outward) > SATURATED_SLOPE * centre:
+        raise MeasurementError("amplifier output does not saturate at both ends of the sweep")
+    high, low = out.max(), out.min()
+    if not (high > 0 > low):
+        raise MeasurementError("amplifier output does not swing both ways")
+    return min(high, -low) / vdd
 
 
 def parameter_file(values, flo, vdd):
+    if "RFIN_DC" not in values:
+        raise MeasurementError("no RFIN_DC among the parameters")
     listed = ", ".join(f".{name}({value:.9g})" for name, value in values.items())
-    return f"`define FLO {flo:.9g}\n`define SUPPLY {vdd:.9g}\n`define MODEL_PARAMETERS {listed}\n"
+    return (f"`define FLO {flo:.9g}\n`define SUPPLY {vdd:.9g}\n`define RFIN_DC {values['RFIN_DC']:.9g}\n"
+            f"`define MODEL_PARAMETERS {listed}\n")
+
+
+# Wording of ngspice 45 when an operating point does not converge and it goes on from a transient one
+FAILED_OPERATING_POINT = re.compile(r"source stepping failed|Transient op started", re.I)
+
+
+def simulate(name, body, extra_includes=()):
+    """spice.run, failing also when an operating point of the run did not converge."""
+    figures, folder = spice.run(name, body, extra_includes)
+    with open(os.path.join(folder, f"{name}.log")) as handle:
+        if FAILED_OPERATING_POINT.search(handle.read()):
+            raise MeasurementError(f"an operating point of {name} did not converge, see {folder}/{name}.log")
+    return figures, folder
 
 
 # BLOCK SIMULATIONS
@@ -219,38 +319,44 @@ def measure_lna(flo, vdd):
     vcm = 0.3 * vdd
     gains = []
     for name, resistance in (("model_lna_open", "1e9"), ("model_lna_loaded", repr(LOAD_OHMS))):
-        figures, _ = spice.run(name, deck(OPEN_DECK, vdd=vdd, flo=flo, load=resistance, vcm=vcm))
+        figures, _ = simulate(name, deck(OPEN_DECK, vdd=vdd, flo=flo, load=resistance, vcm=vcm))
         gains.append(complex(*spice.need(figures, "pin_gain_re", "pin_gain_im")))
     gain, impedance = thevenin(gains[0], gains[1], LOAD_OHMS)
 
-    tones = []
+    tones, levels = [], []
     for name, amplitude in (("model_lna_small", SMALL_TONE), ("model_lna_large", LARGE_TONE)):
         record_name = f"{name}.dat"
-        _, folder = spice.run(name, deck(LNA_TONE_DECK, vdd=vdd, flo=flo, vcm=vcm, amplitude=amplitude,
-                                         stop=20 / flo, record=record_name))
+        figures, folder = simulate(name, deck(LNA_TONE_DECK, vdd=vdd, flo=flo, vcm=vcm, amplitude=amplitude,
+                                              stop=20 / flo, record=record_name))
+        levels.append(spice.need(figures, "rfin_dc")[0])
         tones.append(tone_gain(load(os.path.join(folder, record_name), ["time", "rfin", "out"]), flo))
     a3 = third_order(tones[0][0], tones[0][1], tones[1][0], tones[1][1])
-    return output_network(gain, impedance, flo) + (a3,)
+    return output_network(gain, impedance, flo) + (a3, pin_bias(levels[0], vdd))
 
 
 def measure_blocks(flo, vdd):
     lna = measure_lna(flo, vdd)
 
-    switch, _ = spice.run("model_switch", deck(SWITCH_DECK, vdd=vdd))
+    switch, _ = simulate("model_switch", deck(SWITCH_DECK, vdd=vdd, vcm=0.3 * vdd))
     rsw = spice.need(switch, "rsw_ohm")[0]
 
-    caps, _ = spice.run("model_capacitors", deck(CAPACITOR_DECK, vcm=0.3 * vdd, frequency=PROBE_HZ))
+    caps, _ = simulate("model_capacitors", deck(CAPACITOR_DECK, vcm=0.3 * vdd, frequency=PROBE_HZ))
     cbb, cshunt = capacitors(*spice.need(caps, "floating_f", "node_f"))
 
-    amp, folder = spice.run("model_amplifier", deck(AMPLIFIER_DECK, vdd=vdd, cm=0.3 * vdd))
+    amp, folder = simulate("model_amplifier", deck(AMPLIFIER_DECK, vdd=vdd, cm=0.3 * vdd))
     vcm_ratio = spice.need(amp, "vcm_ratio")[0]
     sweep = load(os.path.join(folder, "amplifier.dat"), ["frequency", "gain", "input_ohm"])
     amplifier_gain, amplifier_pole = pole(sweep["frequency"], sweep["gain"])
     r1 = float(sweep["input_ohm"][0])
 
-    hold, _ = spice.run("model_hold", deck(HOLD_DECK, vdd=vdd))
+    _, folder = simulate("model_swing", deck(SWING_DECK, vdd=vdd, cm=0.3 * vdd, low=-SWING_SPAN, high=SWING_SPAN))
+    outputs = load(os.path.join(folder, "swing.dat"), ["v-sweep", "outp", "outn"])
+    swing_ratio = swing(outputs["v-sweep"], outputs["outp"], outputs["outn"], vdd)
+
+    hold, _ = simulate("model_hold", deck(HOLD_DECK, vdd=vdd))
     out_mid, out_low, out_high = spice.need(hold, "out_mid", "out_low", "out_high")
-    return parameters(lna, rsw, cbb, cshunt, (amplifier_gain, amplifier_pole, r1), vcm_ratio, out_mid, out_low, out_high)
+    return parameters(lna, rsw, cbb, cshunt, (amplifier_gain, amplifier_pole, r1), vcm_ratio, swing_ratio,
+                      out_mid, out_low, out_high)
 
 
 # MODEL
@@ -300,7 +406,7 @@ def cg_deck(root, flo):
 
 
 def run_transistors(root, flo):
-    _, folder = spice.run("model_cg", cg_deck(root, flo), [os.path.join(root, "spice", "rx_analog.spice")])
+    _, folder = simulate("model_cg", cg_deck(root, flo), [os.path.join(root, "spice", "rx_analog.spice")])
     record = load(os.path.join(folder, "cg.dat"), ["time", "rfin", "outi", "outq"])
     gain, _, _, _ = step_figures(record, flo, STEP_ENDS, STEP_SPAN)
     return gain
@@ -320,9 +426,10 @@ def main(argv=None):
         model_gain, model_sideband = run_model(root, folder, values, flo, vdd)
         figures = dict(gain_db=db(model_gain), sideband_db=db(model_sideband),
                        lna_gain_db=db(values["LNA_GAIN"]), lna_rout_ohm=values["LNA_ROUT"],
-                       lna_cout_pf=1e12 * values["LNA_COUT"], rsw_ohm=values["RSW"],
+                       lna_cout_pf=1e12 * values["LNA_COUT"], rfin_dc_v=values["RFIN_DC"], rsw_ohm=values["RSW"],
                        cbb_pf=1e12 * values["CBB"], cshunt_pf=1e12 * values["CSHUNT"], r1_ohm=values["R1"],
                        amp_gain_db=db(values["AMP_GAIN"]), amp_pole_mhz=1e-6 * values["AMP_POLE"],
+                       swing_v=vdd * values["SWING_RATIO"],
                        dac_lsb_mv=1e3 * values["DAC_LSB"])
         if args.transistors:
             transistor_gain = run_transistors(root, flo)

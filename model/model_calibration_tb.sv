@@ -1,8 +1,15 @@
 `timescale 1ns / 1fs
 
+// Testbench code: blocking assignments on clock edges, sums set where declared, delays computed
+// from absolute times, and RST_N shared by the flops and the waits
+/* verilator lint_off BLKSEQ */
+/* verilator lint_off PROCASSINIT */
+/* verilator lint_off ZERODLY */
+/* verilator lint_off SYNCASYNCNET */
+
 module model_calibration_tb;
 
-    // model_draws.svh, written by tools/model_calibration.py, holds FLO, SUPPLY, RUNS, the model's
+    // model_draws.svh, written by tools/model_calibration.py, holds FLO, SUPPLY, RFIN_DC, RUNS, the model's
     // parameters without its offsets, and the functions offset_i, offset_q and comparator_offset.
 `include "model_draws.svh"
 
@@ -38,7 +45,7 @@ module model_calibration_tb;
 
         leemix_model #(`MODEL_PARAMETERS, .OFFSET_I(offset_i(run)), .OFFSET_Q(offset_q(run)),
                        .CMP_OFFSET(comparator_offset(run))) dut (
-            .VDD(vdd), .VSS(0.0), .RFIN(0.0), .CLK2X(clk2x), .CALCLK(calclk), .RST_N(rst_n),
+            .VDD(vdd), .VSS(0.0), .RFIN(`RFIN_DC), .CLK2X(clk2x), .CALCLK(calclk), .RST_N(rst_n),
             .BIAS1(1'b0), .BIAS0(1'b0), .OUTIP(outip), .OUTIN(outin), .OUTQP(outqp), .OUTQN(outqn),
             .CAL_DONE(cal_done)
         );

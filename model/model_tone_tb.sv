@@ -2,8 +2,9 @@
 `timescale 1ns / 1fs
 `include "model_params.svh"
 
-// Plusargs: +amplitude (V) and +offset (Hz from the LO) of the tone, +stepped for phase steps of
-// 90 degrees at 300 and 550 ns, and the record from +from to +stop ns after DONE, every +every-th sample.
+// Plusargs: +amplitude (V) and +offset (Hz from the LO) of the tone about the pin's bias, +stepped for
+// phase steps of 90 degrees at 300 and 550 ns, and the record from +from to +stop ns after DONE, every
+// +every-th sample.
 module model_tone_tb;
 
     localparam real LO_PERIOD = 1e9 / `FLO;         // ns
@@ -12,7 +13,7 @@ module model_tone_tb;
     localparam int  CLOCKS_TO_DONE = 25;
 
     real  vdd = `SUPPLY;
-    real  rfin = 0.0;
+    real  rfin = `RFIN_DC;
     logic clk2x = 1'b0, calclk = 1'b0, rst_n = 1'b0;
     real  outip, outin, outqp, outqn;
     logic done;
@@ -56,7 +57,7 @@ module model_tone_tb;
         @(posedge done);
         start = $realtime;
         record = $fopen("model_tone.dat", "w");
-        $fwrite(record, "time rfin outi outq\n");
+        $fwrite(record, "time rfin outi outq outip outin outqp outqn\n");
         edge_count = 0;
         sample_count = 0;
         while ($realtime < start + stop) begin
@@ -72,9 +73,10 @@ module model_tone_tb;
             end
             elapsed = $realtime - start;
             phase = !stepped ? 0.0 : (elapsed < 300.0) ? 0.0 : (elapsed < 550.0) ? PI / 2 : PI;
-            rfin = amplitude * $cos(2 * PI * elapsed * 1e-9 * (`FLO + offset) + phase);
+            rfin = `RFIN_DC + amplitude * $cos(2 * PI * elapsed * 1e-9 * (`FLO + offset) + phase);
             #0 if (elapsed >= from && sample_count % every == 0)
-                $fwrite(record, "%.9e %.9e %.9e %.9e\n", elapsed * 1e-9, rfin, outip - outin, outqp - outqn);
+                $fwrite(record, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", elapsed * 1e-9, rfin - `RFIN_DC,
+                        outip - outin, outqp - outqn, outip, outin, outqp, outqn);
         end
         $fclose(record);
         $finish;

@@ -55,10 +55,69 @@ def test_missing_end_fails():
         logic.outcome(text, "sar_bench", "failures")
 
 
+def test_verilator_bench_output():
+    text = case("logic_sar_bench_verilator.txt")
+    assert logic.outcome(text, "sar_bench", "failures") == (0, 4435)
+    with pytest.raises(MeasurementError):
+        logic.outcome(text.replace("end of sar_bench\n", ""), "sar_bench", "failures")
+    with pytest.raises(MeasurementError):
+        logic.outcome(text.replace("failures = 0", "failures = 0 of 4435"), "sar_bench", "failures")
+
+
 def test_no_checks_fails():
     text = case("logic_sar_reset_clean.txt").replace("27 samples", "0 samples")
     with pytest.raises(MeasurementError):
         logic.outcome(text, "sar_reset", "unknown_outputs")
+
+
+# COMMANDS
+def test_icarus_commands_warn_on_everything():
+    build, run = logic.commands("bench", "/root", "/work")
+    assert build[:3] == ["iverilog", "-g2012", "-Wall"]
+    assert build[-1] == "/root/benches/sar_bench.sv" and run == ["vvp", "-n", "/work/sar_bench.vvp"]
+
+
+def test_verilator_commands():
+    build, run = logic.commands("bench", "/root", "/work", "verilator", ["-DX"])
+    assert build[0] == "verilator" and "--binary" in build and "-Wall" in build and "-DX" in build
+    assert not any("march" in word for word in build)
+    assert build[build.index("--top-module") + 1] == "sar_bench"
+    assert run[0] == "/work/sar_bench_verilator/Vsar_bench"
+    assert "+verilator+rand+reset+2" in run and f"+verilator+seed+{logic.VERILATOR_SEED}" in run
+
+
+def test_reset_bench_refuses_verilator():
+    with pytest.raises(MeasurementError):
+        logic.commands("reset", "/root", "/work", "verilator")
+    with pytest.raises(MeasurementError):
+        logic.commands("bench", "/root", "/work", "questa")
+
+
+def test_warnings_of_both_compilers():
+    icarus = "benches/sar_bench.sv:70: warning: implicit definition of wire 'RFIN_DC'.\n"
+    verilator = "%Warning-WIDTHEXPAND: model/leemix_model.sv:174:21: Operator ASSIGN expects 32 bits\n"
+    assert logic.warnings(icarus + verilator + "sar_bench: 4435 checks\n") == [icarus.strip(), verilator.strip()]
+    assert logic.warnings(case("logic_sar_bench_verilator.txt")) == []
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.chdir(ROOT)
+    for simulator in logic.SIMULATORS:
+        assert logic.main(["bench", "--simulator", simulator]) == 1
+
+
+def test_compile_failure_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="failed"):
+        logic.simulate("bench", ROOT, str(tmp_path), [str(tmp_path / "missing.sv")])
+
+
+def test_compile_warning_fails(tmp_path):
+    extra = tmp_path / "extra.sv"
+    extra.write_text("`timescale 1ns / 1ps\nmodule extra;\n    assign implicit = 1'b0;\nendmodule\n")
+    with pytest.raises(MeasurementError, match="warned"):
+        logic.simulate("bench", ROOT, str(tmp_path), [str(extra)])
 
 
 # SIMULATIONS
@@ -70,6 +129,13 @@ def test_benches_run_clean(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv("SIGNOFF_DIR", str(folder))
         assert logic.main([bench]) == 0
         assert capsys.readouterr().out.splitlines() == [line]
+
+
+def test_bench_runs_clean_in_verilator(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["bench", "--simulator", "verilator"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["failures = 0"]
 
 
 def test_unknown_comparator_fails_the_bench(tmp_path):
@@ -86,13 +152,15 @@ def test_no_folder_fails(monkeypatch):
 
 # MODEL CALIBRATION RECORD
 PARAMETERS = ("`define FLO 928000000\n`define SUPPLY 1.2\n`define MODEL_PARAMETERS .LNA_GAIN(9.29), .LNA_ROUT(141.2), "
-              ".RSW(27.13), .R1(514.0), .AMP_GAIN(3.108), .OFFSET_I(9.5e-06), .OFFSET_Q(-2e-6), .DAC_LSB(-0.1423e-3)\n")
+              ".RFIN_DC(0.6375), .RSW(27.13), .R1(514.0), .AMP_GAIN(3.108), .OFFSET_I(9.5e-06), .OFFSET_Q(-2e-6), "
+              ".DAC_LSB(-0.1423e-3)\n")
 
 
 def test_parameters_are_read_in_order():
     flo, supply, parameters = model_calibration.parse_parameters(PARAMETERS)
     assert (flo, supply) == (928e6, 1.2)
-    assert list(parameters) == ["LNA_GAIN", "LNA_ROUT", "RSW", "R1", "AMP_GAIN", "OFFSET_I", "OFFSET_Q", "DAC_LSB"]
+    assert list(parameters) == ["LNA_GAIN", "LNA_ROUT", "RFIN_DC", "RSW", "R1", "AMP_GAIN", "OFFSET_I", "OFFSET_Q",
+                                "DAC_LSB"]
     assert parameters["DAC_LSB"] == -0.1423e-3
 
 
@@ -114,6 +182,10 @@ def test_include_replaces_the_offsets():
     text = model_calibration.draws_include(928e6, 1.2, parameters, [1e-4, 2e-4], [-1e-4, 0.0], [5e-4, -5e-4])
     assert "OFFSET_I(" not in text and "OFFSET_Q(" not in text
     assert "`define RUNS 2" in text
+    assert "`define RFIN_DC 0.6375" in text
+    del parameters["RFIN_DC"]
+    with pytest.raises(ValueError):
+        model_calibration.draws_include(928e6, 1.2, parameters, [1e-4], [0.0], [0.0])
     assert "        1: return 2.000000000000e-04;" in text
 
 

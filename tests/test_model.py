@@ -1,4 +1,6 @@
 import math
+import os
+import re
 
 import numpy as np
 import pytest
@@ -7,6 +9,7 @@ from meas import model
 from meas.waves import MeasurementError
 
 FLO = 928e6
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 def test_thevenin_known_answer():
@@ -105,19 +108,104 @@ def test_pole_refuses_a_falling_frequency_list():
 
 
 def test_parameters_refer_the_dac_to_the_input():
-    values = model.parameters((9.0, 140.0, 0.4e-12, -70.0), 27.0, 80e-12, 20e-12, (3.0, 15e6, 500.0), 0.3,
+    values = model.parameters((9.0, 140.0, 0.4e-12, -70.0, 0.64), 27.0, 80e-12, 20e-12, (3.0, 15e6, 500.0), 0.3, 0.5,
                               0.0, 63 * 0.6e-3, -63 * 0.6e-3)
     held = 1 + 3.0 * 500 / 527
     assert values["DAC_LSB"] == pytest.approx(-2 * 0.6e-3 / held)
     assert values["OFFSET_I"] == 0.0
     assert values["LNA_ROUT"] == 140.0 and values["RSW"] == 27.0
+    assert values["RFIN_DC"] == 0.64 and values["SWING_RATIO"] == 0.5 and values["VCM_RATIO"] == 0.3
+
+
+# OUTPUT SWING
+def folded_sweep(peak=0.6, gain=3.1, fold=1.2):
+    """Inverting amplifier that limits at +/- peak and folds back beyond twice its limiting input."""
+    vin = np.linspace(-0.5, 0.5, 201)
+    out = -np.clip(2 * gain * vin, -peak, peak)
+    beyond = np.abs(vin) > peak / gain
+    out[beyond] += np.sign(vin[beyond]) * fold * (np.abs(vin[beyond]) - peak / gain)
+    return vin, 0.36 + out / 2, 0.36 - out / 2
+
+
+def test_swing_known_answer():
+    vin, positive, negative = folded_sweep()
+    assert model.swing(vin, positive, negative, 1.2) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_swing_takes_the_smaller_peak_in_both_orders():
+    vin, positive, negative = folded_sweep()
+    lower = np.where(positive - negative > 0, positive - 0.05 * (positive - negative), positive)
+    assert model.swing(vin, lower, negative, 1.2) == pytest.approx(0.475, rel=1e-3)
+    upper = np.where(positive - negative < 0, positive - 0.05 * (positive - negative), positive)
+    assert model.swing(vin, upper, negative, 1.2) == pytest.approx(0.475, rel=1e-3)
+
+
+def test_swing_without_saturation_fails():
+    vin = np.linspace(-0.05, 0.05, 101)
+    with pytest.raises(MeasurementError):
+        model.swing(vin, 0.36 - 3.1 * vin, 0.36 + 3.1 * vin, 1.2)
+
+
+def test_swing_beyond_the_rails_or_garbled_fails():
+    vin, positive, negative = folded_sweep()
+    with pytest.raises(MeasurementError):
+        model.swing(vin, positive + 0.7, negative, 1.2)
+    with pytest.raises(MeasurementError):
+        model.swing(vin[::-1], positive, negative, 1.2)
+    with pytest.raises(MeasurementError):
+        model.swing(vin[:-1], positive, negative, 1.2)
+
+
+def test_pin_bias_inside_the_rails():
+    assert model.pin_bias(0.6375, 1.2) == 0.6375
+    for level in (0.0, -0.1, 1.3):
+        with pytest.raises(MeasurementError):
+            model.pin_bias(level, 1.2)
+
+
+# OPERATING POINTS
+def fake_run(log_name):
+    def run(name, body, extra_includes=()):
+        import os
+        import shutil
+        folder = os.environ["SIGNOFF_DIR"]
+        shutil.copy(os.path.join(CASES, log_name), os.path.join(folder, f"{name}.log"))
+        return {"rsw_ohm": 27.1}, folder
+    return run
+
+
+def test_transient_operating_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model.spice, "run", fake_run("model_switch_transient_op.log"))
+    with pytest.raises(MeasurementError, match="operating point"):
+        model.simulate("model_switch", "")
+
+
+def test_converged_operating_point_passes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model.spice, "run", fake_run("model_switch_converged.log"))
+    assert model.simulate("model_switch", "")[0] == {"rsw_ohm": 27.1}
+
+
+def test_missing_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.spice, "run", lambda name, body, extra_includes=(): ({}, str(tmp_path)))
+    with pytest.raises(OSError):
+        model.simulate("model_switch", "")
+
+
+def test_switch_deck_gives_every_baseband_node_a_path():
+    text = model.deck(model.SWITCH_DECK, vdd=1.2, vcm=0.36)
+    for node in ("bb90", "bb180", "bb270"):
+        assert re.search(rf"^R\w+ {node} cm 1meg$", text, re.M)
+    assert "{" not in text
 
 
 def test_parameter_file_lists_every_value():
-    text = model.parameter_file({"LNA_GAIN": 9.29, "RSW": 27.1}, FLO, 1.2)
+    text = model.parameter_file({"LNA_GAIN": 9.29, "RFIN_DC": 0.6375, "RSW": 27.1}, FLO, 1.2)
     assert "`define FLO 928000000" in text
     assert "`define SUPPLY 1.2" in text
-    assert "`define MODEL_PARAMETERS .LNA_GAIN(9.29), .RSW(27.1)" in text
+    assert "`define RFIN_DC 0.6375" in text
+    assert "`define MODEL_PARAMETERS .LNA_GAIN(9.29), .RFIN_DC(0.6375), .RSW(27.1)" in text
 
 
 def test_cg_deck_drops_includes_and_end():

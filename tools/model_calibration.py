@@ -65,8 +65,10 @@ def draw_offsets(runs, seed, sigma_input=SIGMA_INPUT, sigma_comparator=SIGMA_COM
 def draws_include(flo, supply, parameters, offsets_i, offsets_q, comparator):
     """model_draws.svh for the testbench: the defines, and one function per offset with a case for each run."""
     listed = ", ".join(f".{name}({value:.9g})" for name, value in parameters.items() if name not in OVERRIDDEN)
-    lines = [f"`define FLO {flo:.9g}", f"`define SUPPLY {supply:.9g}", f"`define RUNS {len(offsets_i)}",
-             f"`define MODEL_PARAMETERS {listed}"]
+    if "RFIN_DC" not in parameters:
+        raise ValueError("no RFIN_DC among the parameters")
+    lines = [f"`define FLO {flo:.9g}", f"`define SUPPLY {supply:.9g}", f"`define RFIN_DC {parameters['RFIN_DC']:.9g}",
+             f"`define RUNS {len(offsets_i)}", f"`define MODEL_PARAMETERS {listed}"]
     for name, values in (("offset_i", offsets_i), ("offset_q", offsets_q), ("comparator_offset", comparator)):
         lines.append(f"function automatic real {name}(input int run);")
         lines.append("    case (run)")
@@ -182,7 +184,7 @@ def note(source, corner, flo, supply, parameters, step, runs, seconds):
         f"- Comparator offset: normal with sigma {1e3 * SIGMA_COMPARATOR:.2f} mV at the amplifier output.",
         f"- Seed {SEED} (numpy default_rng, I, then Q, then comparator), {count} runs, STEP {step_text}.",
         "",
-        f"After DONE the LO runs with RFIN at zero. The differential outputs are taken just after each CLK2X "
+        f"After DONE the LO runs with RFIN held at its bias, RFIN_DC. The differential outputs are taken just after each CLK2X "
         f"edge and averaged over 100 whole LO periods, starting 500 ns after the LO starts. The table gives "
         f"these output offsets in reception.",
         "",
@@ -267,7 +269,7 @@ def main(argv=None):
             raise ValueError(f"no corner in the path {args.params}; give --corner")
         with open(args.params) as handle:
             flo, supply, parameters = parse_parameters(handle.read())
-        missing = [name for name in ("AMP_GAIN", "R1", "LNA_ROUT", "RSW", "DAC_LSB") if name not in parameters]
+        missing = [name for name in ("AMP_GAIN", "R1", "LNA_ROUT", "RSW", "DAC_LSB", "RFIN_DC") if name not in parameters]
         if missing:
             raise ValueError(f"{args.params}: no {', '.join(missing)}")
         model_parameters = dict(parameters)
