@@ -7,7 +7,7 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27C
 CROSSING_JOBS ?= $(shell nproc)
 
-LAYOUTS := phase_gen mixer bb_amp
+LAYOUTS := lna phase_gen mixer bb_amp
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

@@ -3,12 +3,14 @@
 .option reltol=1e-3
 
 * SUPPLY AND PINS
-* At release HOLD falls, the LNA turns on and CLK2X starts together, as at DONE on the chip
+* The LNA turns on at 2 ns, 25 ns before HOLD falls and CLK2X starts. On the chip the three change
+* together at DONE, but the LNA's own start-up then rings through the N-path for some 300 ns, which
+* the 100 ns reception cannot wait for (one-off 400 ns runs of two samples at tt).
 VDD vdd 0 {vdd}
-Vhold lo_hold 0 pwl(0 {vdd} 2n {vdd} 2.1n {vdd*(1-release)})
+Vhold lo_hold 0 pwl(0 {vdd} 27n {vdd} 27.1n {vdd*(1-release)})
 Ven lna_en 0 pwl(0 0 2n 0 2.1n {vdd*release})
 Vsel sel_q 0 {vdd*select_q}
-Vclock clock_source 0 pulse(0 {vdd*release} 2n 30p 30p {0.5/(2*flo) - 30p} {1/(2*flo)})
+Vclock clock_source 0 pulse(0 {vdd*release} 27n 30p 30p {0.5/(2*flo) - 30p} {1/(2*flo)})
 Rclock clock_source clk2x 50
 
 * CODES

@@ -16,7 +16,11 @@ from meas import spice
 from meas.waves import MeasurementError, average, crossings, env_float, load, report, whole_periods
 
 MID_CODE = 32
-RELEASE = 2e-9
+# held at the codes until LNA_ON, then the LNA on with the LO still held, and the LO running from RELEASE
+LNA_ON = 2e-9
+RELEASE = 27e-9
+MID_STOP = 3e-9
+DRAW_LIMIT = 10e-6
 BITS = ["i5", "i4", "i3", "i2", "i1", "i0", "q5", "q4", "q3", "q2", "q1", "q0"]
 
 
@@ -75,6 +79,16 @@ def reception_output(record, flo, span):
     return average(time, record["outi"], start, stop), average(time, record["outq"], start, stop)
 
 
+def same_draw(mid_i, mid_q, untrimmed_i, untrimmed_q):
+    """The larger difference of the code-32 outputs of the reception and search decks, which must
+    draw the same mismatch."""
+    check = larger(mid_i - untrimmed_i, mid_q - untrimmed_q)
+    if abs(check) > DRAW_LIMIT:
+        raise MeasurementError(f"the reception deck's code-32 output is {1e6 * check:.3g} uV from the search's, "
+                               f"more than {1e6 * DRAW_LIMIT:.3g} uV, so the decks drew different mismatch")
+    return check
+
+
 def larger(first, second):
     """The argument of larger magnitude, sign kept."""
     return first if abs(first) >= abs(second) else second
@@ -130,13 +144,13 @@ def main(argv=None):
         clocks, untrimmed_i, untrimmed_q, code_i, code_q = search_figures(run_search(root), vdd)
 
         # SAME DRAW
-        mid = run_reception(root, "cal_mid_held", MID_CODE, MID_CODE, 0, 0, flo, 3e-9)
-        mid_i, mid_q = held_output(mid, 2e-9, 3e-9)
-        draw_check = larger(mid_i - untrimmed_i, mid_q - untrimmed_q)
+        mid = run_reception(root, "cal_mid_held", MID_CODE, MID_CODE, 0, 0, flo, MID_STOP)
+        mid_i, mid_q = held_output(mid, LNA_ON, MID_STOP)
+        draw_check = same_draw(mid_i, mid_q, untrimmed_i, untrimmed_q)
 
         # RECEPTION AT THE CODES FOUND
         trimmed = run_reception(root, "cal_reception", code_i, code_q, 1, 1, flo, RELEASE + args.reception)
-        held_i, held_q = held_output(trimmed, 0.5e-9, 0.9 * RELEASE)
+        held_i, held_q = held_output(trimmed, 0.5e-9, 0.9 * LNA_ON)
         offset_i, offset_q = reception_output(trimmed, flo, args.span)
 
         figures = dict(clocks=clocks, code_i=code_i, code_q=code_q,

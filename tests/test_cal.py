@@ -28,7 +28,7 @@ def search(done_edge=15, untrimmed=(0.012, -0.007), code_i=29, code_q=35, end=No
     return record
 
 
-def reception(held=(0.002, -0.001), settled=(0.0012, -0.0006), ripple=0.003, stop=102e-9):
+def reception(held=(0.002, -0.001), settled=(0.0012, -0.0006), ripple=0.003, stop=127e-9):
     time = np.arange(0, stop + 1e-12, 5e-12)
     lo = ripple * np.sin(2 * np.pi * FLO * time)
     released = time > cal.RELEASE
@@ -85,7 +85,15 @@ def test_held_and_reception_outputs():
 
 def test_reception_average_before_release_fails():
     with pytest.raises(cal.MeasurementError):
-        cal.reception_output(reception(stop=40e-9), FLO, 50e-9)
+        cal.reception_output(reception(stop=60e-9), FLO, 50e-9)
+
+
+def test_draw_check_over_ten_microvolts_fails_in_either_channel():
+    assert cal.same_draw(0.0100021, 0.0050000, 0.0100000, 0.0050040) == pytest.approx(-4e-6)
+    with pytest.raises(cal.MeasurementError, match="different mismatch"):
+        cal.same_draw(0.0100000, 0.0050120, 0.0100000, 0.0050000)
+    with pytest.raises(cal.MeasurementError, match="different mismatch"):
+        cal.same_draw(0.0099880, 0.0050000, 0.0100000, 0.0050000)
 
 
 def test_larger_keeps_sign_in_both_orders():

@@ -8,13 +8,17 @@ import tomllib
 BEGIN = "<!-- results table: written by tools/datasheet_table.py, do not edit by hand -->"
 END = "<!-- end of results table -->"
 
-# Where each bench's figures come from: phase_gen and mixer carry layout keys in the models configuration
+# Where each bench's figures come from: the LNA, phase_gen and mixer carry layout keys in the models
+# configuration, and "core" names those three
 SOURCES = {
     "cg": "extracted core", "rej": "extracted core", "phase": "extracted core", "cal": "extracted core",
     "power": "extracted core", "rx": "extracted core", "iip3": "extracted core", "npath": "extracted core",
     "hold": "extracted core", "model": "model and extracted core", "model_gain": "model",
-    "nf": "schematic, mixer extracted", "stab": "schematic", "startup": "schematic",
-    "sar_bench": "RTL in Icarus", "sar_reset": "RTL in Icarus", "sar_flow": "routed logic",
+    "power_reset": "extracted core", "clk_input": "extracted core",
+    "nf": "schematic, LNA and mixer extracted", "stab": "schematic", "startup": "schematic, LNA and mixer extracted",
+    "startup_codes": "schematic, LNA and mixer extracted", "bias": "schematic",
+    "sar_bench": "RTL in Icarus", "sar_bench_verilator": "RTL in Verilator", "sar_reset": "RTL in Icarus",
+    "sar_flow": "routed logic",
 }
 
 
