@@ -18,12 +18,14 @@ import sys
 import numpy as np
 
 from meas import spice
-from meas.gain import step_figures
+from meas.gain import step_figures, two_step_gain
 from meas.nf import OPEN_DECK, deck
 from meas.waves import MeasurementError, db, env_float, load, phasor, report
 
 STEP_ENDS = (300e-9, 550e-9, 800e-9)
-STEP_SPAN = 100e-9
+# the comparison with the transistors uses two steps, 0 and 180 degrees, each read settled from a fit
+HALF_ENDS = (300e-9, 550e-9)
+STEP_SPAN = 150e-9
 TONE = 0.5e-3
 LOAD_OHMS = 100.0
 SMALL_TONE = 10e-3
@@ -375,10 +377,10 @@ def compile_tone(root, folder, parameter_text):
     return image
 
 
-def run_tone(folder, image, amplitude, offset, start, stop, every=1, stepped=False):
+def run_tone(folder, image, amplitude, offset, start, stop, every=1, stepped=False, half=False):
     """One run of the tone testbench, and its record from start to stop after DONE (ns)."""
     command = ["vvp", "-n", image, f"+amplitude={amplitude:.9g}", f"+offset={offset:.9g}", f"+from={start:.9g}",
-               f"+stop={stop:.9g}", f"+every={every}"] + (["+stepped"] if stepped else [])
+               f"+stop={stop:.9g}", f"+every={every}"] + (["+stepped"] if stepped else []) + (["+half"] if half else [])
     with open(os.path.join(folder, "model_tone.log"), "w") as log:
         result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
@@ -387,28 +389,42 @@ def run_tone(folder, image, amplitude, offset, start, stop, every=1, stepped=Fal
 
 
 def run_model(root, folder, values, flo, vdd):
+    """The model's gain and sideband ratio from three steps, and its gain from the two steps of the
+    transistor run."""
     image = compile_tone(root, folder, parameter_file(values, flo, vdd))
     record = run_tone(folder, image, TONE, 0.0, 0.0, 1e9 * STEP_ENDS[-1], stepped=True)
-    gain, sideband, _, _ = step_figures(record, flo, STEP_ENDS, STEP_SPAN)
-    return gain, sideband
+    gain, sideband, _, _ = step_figures(record, flo, STEP_ENDS, STEP_SPAN, fit=True)
+    record = run_tone(folder, image, TONE, 0.0, 0.0, 1e9 * HALF_ENDS[-1], stepped=True, half=True)
+    half_gain, _, _ = two_step_gain(record, flo, HALF_ENDS, STEP_SPAN, fit=True)
+    return gain, sideband, half_gain
 
 
 # TRANSISTORS
+# cg's three steps become two, 0 and 180 degrees, which ends the run at 550 ns
+CG_EDITS = (("(time < 300n ? 0 : (time < 550n ? pi/2 : pi))", "(time < 300n ? 0 : pi)"),
+            ("tran 100p 800n 0 100p", "tran 100p 550n 0 100p"))
+
+
 def cg_deck(root, flo):
-    """The cg bench over rx_analog, as one body for a command run."""
+    """The cg bench over rx_analog with two phase steps, as one body for a command run."""
     lines = [f".param flo={flo:.9g}"]
     for path in ("benches/reception.inc", "benches/cg.sp"):
         for line in open(os.path.join(root, path)).read().splitlines():
             if line.lower().startswith(".include") or line.strip().lower() == ".end":
                 continue
             lines.append(line)
-    return "\n".join(lines)
+    body = "\n".join(lines)
+    for old, new in CG_EDITS:
+        if body.count(old) != 1:
+            raise MeasurementError(f"benches/cg.sp no longer holds {old!r} once")
+        body = body.replace(old, new)
+    return body
 
 
 def run_transistors(root, flo):
     _, folder = simulate("model_cg", cg_deck(root, flo), [os.path.join(root, "spice", "rx_analog.spice")])
     record = load(os.path.join(folder, "cg.dat"), ["time", "rfin", "outi", "outq"])
-    gain, _, _, _ = step_figures(record, flo, STEP_ENDS, STEP_SPAN)
+    gain, _, _ = two_step_gain(record, flo, HALF_ENDS, STEP_SPAN, fit=True)
     return gain
 
 
@@ -423,7 +439,7 @@ def main(argv=None):
         folder = spice.workdir()
 
         values = measure_blocks(flo, vdd)
-        model_gain, model_sideband = run_model(root, folder, values, flo, vdd)
+        model_gain, model_sideband, model_half_gain = run_model(root, folder, values, flo, vdd)
         figures = dict(gain_db=db(model_gain), sideband_db=db(model_sideband),
                        lna_gain_db=db(values["LNA_GAIN"]), lna_rout_ohm=values["LNA_ROUT"],
                        lna_cout_pf=1e12 * values["LNA_COUT"], rfin_dc_v=values["RFIN_DC"], rsw_ohm=values["RSW"],
@@ -433,7 +449,7 @@ def main(argv=None):
                        dac_lsb_mv=1e3 * values["DAC_LSB"])
         if args.transistors:
             transistor_gain = run_transistors(root, flo)
-            figures.update(transistor_gain_db=db(transistor_gain), delta_db=db(model_gain) - db(transistor_gain))
+            figures.update(transistor_gain_db=db(transistor_gain), delta_db=db(model_half_gain) - db(transistor_gain))
         report(**figures)
     except (MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

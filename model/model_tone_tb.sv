@@ -3,7 +3,7 @@
 `include "model_params.svh"
 
 // Plusargs: +amplitude (V) and +offset (Hz from the LO) of the tone about the pin's bias, +stepped for
-// phase steps of 90 degrees at 300 and 550 ns, and the record from +from to +stop ns after DONE, every
+// phase steps of 90 degrees at 300 and 550 ns (+half: one step of 180 degrees at 300 ns), and the record from +from to +stop ns after DONE, every
 // +every-th sample.
 module model_tone_tb;
 
@@ -44,7 +44,7 @@ module model_tone_tb;
     initial begin : reception
         real amplitude, offset, from, stop, start, elapsed, phase, next_edge, next_sample;
         integer every, edge_count, sample_count, record;
-        bit stepped;
+        bit stepped, half;
 
         if (!$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("offset=%f", offset)
                 || !$value$plusargs("from=%f", from) || !$value$plusargs("stop=%f", stop)
@@ -53,6 +53,7 @@ module model_tone_tb;
             $fatal(1);
         end
         stepped = $test$plusargs("stepped");
+        half = $test$plusargs("half");
 
         @(posedge done);
         start = $realtime;
@@ -72,7 +73,7 @@ module model_tone_tb;
                 sample_count += 1;
             end
             elapsed = $realtime - start;
-            phase = !stepped ? 0.0 : (elapsed < 300.0) ? 0.0 : (elapsed < 550.0) ? PI / 2 : PI;
+            phase = !stepped ? 0.0 : (elapsed < 300.0) ? 0.0 : (half || elapsed >= 550.0) ? PI : PI / 2;
             rfin = `RFIN_DC + amplitude * $cos(2 * PI * elapsed * 1e-9 * (`FLO + offset) + phase);
             #0 if (elapsed >= from && sample_count % every == 0)
                 $fwrite(record, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", elapsed * 1e-9, rfin - `RFIN_DC,

@@ -16,8 +16,9 @@ CASES = os.path.join(ROOT, "tests", "cases")
 FLO = 928e6
 VDD = 1.2
 
-# model_gain at tt_1v20_27C, the run that wrote tests/cases/model_params_tt.svh
-RECORDED_GAIN_DB = 26.059
+# Settled gain with the parameters of tests/cases/model_params_tt.svh. The model_gain run that wrote
+# them printed 26.059 dB, read from an average over the last 100 ns of each step before the fit.
+RECORDED_GAIN_DB = 26.37
 
 SWEEP = (0.5e-3, 5e-3, 20e-3, 50e-3, 100e-3, 150e-3, 300e-3, 1.0)
 SWEEP_OFFSET = 5e6
@@ -42,7 +43,7 @@ def tone_image(folder, **changes):
 
 def stepped_gain(folder, image, amplitude):
     record = model.run_tone(folder, image, amplitude, 0.0, 0.0, 1e9 * model.STEP_ENDS[-1], stepped=True)
-    return model.step_figures(record, FLO, model.STEP_ENDS, model.STEP_SPAN)[0]
+    return model.step_figures(record, FLO, model.STEP_ENDS, model.STEP_SPAN, fit=True)[0]
 
 
 # LARGE SIGNAL
