@@ -20,7 +20,7 @@ need_python = $(if $(shell $(1) -c "import $(2)" 2>/dev/null && echo yes),,$(err
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOOPS := build/netlist/bb_amp_loop.spice build/netlist/lna_loop.spice
 
-.PHONY: all netlists rtl gds layout-images schematics check-schematics test check-meas signoff rx crossings trim-compare settle-records \
+.PHONY: all netlists rtl gds layout-images schematics check-schematics test check-meas signoff rx crossings trim-compare settle-records bias-cg \
 	model-params model-response model-calibration power-blocks clean
 
 all: netlists rtl gds
@@ -125,14 +125,14 @@ crossings: all
 	    --run "From \`make crossings\` on commit $$(cat build/crossings/commit.txt), $$(date -u +%Y-%m-%d)."
 
 # The cal bench with a second reception at code 32, so that trimmed and untrimmed offsets are
-# compared in one state, held and in reception, at tt and ss_1v08_85C. Outside CI: it doubles the bench.
+# compared in one state, held and in reception, at the four corners. Outside CI: about 210 CPU minutes.
 trim-compare: all
 	@mkdir -p build/trim_compare
 	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas layout || echo ' with uncommitted changes')" > build/trim_compare/commit.txt
 	sed 's/^command = "python3 -m meas.cal --flo 928e6"$$/command = "python3 -m meas.cal --flo 928e6 --mid-reception"/' \
 	    signoff/leemix.toml > build/trim_compare/leemix.toml
 	grep -q -- '--mid-reception' build/trim_compare/leemix.toml
-	signoff sim build/trim_compare/leemix.toml cal --corner tt_1v20_27C,ss_1v08_85C -j $$(nproc) \
+	signoff sim build/trim_compare/leemix.toml cal --corner tt_1v20_27C,ss_1v08_85C,ff_1v32_m40C,ss_1v08_m40C -j $$(nproc) \
 	    --out build/trim_compare/run | tee build/trim_compare/run.log
 	{ printf '# Offset before and after trim\n\nThis note is written by `make trim-compare` (tools/cal_compare.py); edit those, not the note.\n\n'; \
 	  printf 'From the cal bench with a second reception at code 32, commit %s, %s. Cells with a layout key in signoff/leemix.toml are simulated from their extracted layout, the others from their schematics. Each figure is the end of mean +/- 3 sigma farther from zero, over the samples of the corner.\n\n' \
@@ -161,6 +161,29 @@ settle-records: all
 	      "$$(cat build/settle/commit.txt)" "$$(date -u +%Y-%m-%d)"; \
 	  $(PYTHON) tools/settle_compare.py build/settle/run; } > build/settle/settling.md
 	mv build/settle/settling.md doc/records/settling.md
+
+# cg at BIAS 01 and 10 at the two extreme corners, with the BIAS pins driven from the supply.
+# Outside CI: four cg runs, about 55 CPU minutes.
+bias-cg: all
+	@mkdir -p build/bias_cg doc/records
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas layout || echo ' with uncommitted changes')" > build/bias_cg/commit.txt
+	sed -e 's/^+ 0 0 cmp_out outip outin outqp outqn 0 0 rx_analog$$/+ 0 0 cmp_out outip outin outqp outqn bias1_pin bias0_pin rx_analog\nEbias1 bias1_pin 0 vdd 0 {bias1}\nEbias0 bias0_pin 0 vdd 0 {bias0}/' \
+	    benches/reception.inc > build/bias_cg/reception_codes.inc
+	grep -q '^Ebias0 ' build/bias_cg/reception_codes.inc
+	sed 's#^.include benches/reception.inc$$#.include build/bias_cg/reception_codes.inc#' benches/cg.sp > build/bias_cg/cg_codes.sp
+	grep -q reception_codes build/bias_cg/cg_codes.sp
+	{ cat signoff/leemix.toml; \
+	  printf '\n[[bench]]\nname = "cg_codes"\ndeck = "build/bias_cg/cg_codes.sp"\nminutes = 60\n'; \
+	  grep -m1 '^post = "python3 -m meas.gain cg.dat' signoff/leemix.toml; \
+	  for code in 01 10; do \
+	    printf '\n[[spec]]\nname = "cg_bias_%s"\nfigure = "cg_codes.gain_db"\nstretch = true\nunit = "dB"\n' $$code; \
+	    printf 'at = { flo = 928e6, bias1 = %s, bias0 = %s }\ncorners = ["ss_1v08_m40C", "ff_1v32_m40C"]\n' $${code%?} $${code#?}; \
+	  done; } > build/bias_cg/leemix.toml
+	signoff sim build/bias_cg/leemix.toml cg_codes --corner ss_1v08_m40C,ff_1v32_m40C -j 4 --out build/bias_cg/run | tee build/bias_cg/run.log
+	{ printf '# Conversion gain at BIAS 01 and 10\n\nThis record is written by `make bias-cg`; edit the Makefile, not the record.\n\n'; \
+	  printf 'From commit %s, %s: the cg bench at 928 MHz with the BIAS pins tied to VDD or VSS, core extracted, the other blocks from their schematics. cg_bias_01 is BIAS1 low and BIAS0 high (+13%%), cg_bias_10 the reverse (-13%%).\n\n' \
+	      "$$(cat build/bias_cg/commit.txt)" "$$(date -u +%Y-%m-%d)"; \
+	  cat build/bias_cg/run/spec/table.md; } > doc/records/bias_cg.md
 
 # RECORDS ON THE MODEL
 # Outside CI. The parameters come from the model bench's block simulations at typical, and each

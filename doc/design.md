@@ -8,7 +8,7 @@ and are not repeated in CI, unless a bench is named.
 
 | Block | Design |
 |---|---|
-| lna | An NMOS of 150u/0.13u with its gate on RFIN self-biases through Rf (about 560 ohm) at about 0.64 V. The PMOS (150u, 100 fingers) is AC-coupled from RFIN through 2 pF and biased from a diode fed by IB, so its current is mirrored 100:1 from the bias block's 50 uA. EN low pulls the PMOS gate to VDD. Cc (6 pF) couples the drains to the mixer. |
+| lna | An NMOS of 390u/0.13u in 26 fingers with its gate on RFIN self-biases through Rf (2u x 3u rppd, about 420 ohm) at about 0.51 V. The PMOS (150u, 12 fingers) is AC-coupled from RFIN through 2 pF and biased from a diode fed by IB, so its current is mirrored 100:1 from the bias block's 50 uA. EN low pulls the PMOS gate to VDD. Cc (6 pF) couples the drains to the mixer. The wide NMOS and the lower Rf bring S11 under -10 dB with the mixer attached at the slow, cold corner, where IB falls to 27 uA. The layout keeps IN and OUT short, Rf beside the devices, and each finger contacted at both ends (about 1.9 ohm of gate resistance at IN, by hand from the kit's sheet resistance). |
 | phase_gen | CLK2X feeds a splitter whose true path is three inverters and whose complement path is a transmission gate and two inverters, with weak cross-coupled inverters at each stage. A differential static master-slave divider gives the 50% levels. Each rail is written by its own clocked inverter, and each complement rail is held by a weak static inverter from its true rail, so the two rails of a latch can never stay equal. Each phase has an AND-OR-invert gate with the clock device next to the output, so both pulse edges come from the splitter, and HOLD as the OR input. HOLD also resets the divider. Three tapered inverters drive each switch gate. The cell is drawn in three row pairs (splitter, gates and latches, drivers) with the complement path mirroring the true one and the four LO outputs leaving on equal Metal5 wires between VSS shields. |
 | mixer | Four NMOS switches of 50u/0.18u (about 27 ohm at tt). 81 pF of MIM across each baseband pair sets the N-path pole, and 20 pF from each baseband node to VSS returns the RF current while the opposite switch is open. In the layout the twenty switch fingers sit in two rows in phase order 0, 90, 90, 180, 180, 270, 270, 0, 0, 90 (the second row turned by 180 degrees) with a dummy at each end, the LO wires are nested L shapes of equal length between VSS shields, and the MIM units form one array with I on the left and Q mirrored on the right of the RF axis. |
 | bb_amp | R1 = 500 ohm, Rf = 1.61 kohm, Cf = 6.2 pF (a 16 MHz pole). The first stage is a 600u/1.5u PMOS pair on a 400 uA tail. Each branch of about 210 uA is shared by a fixed NMOS load of 122 uA that tracks the tail through a replica, a CMFB-controlled load of 80 uA and the DAC, with a 10 uA pull-up that covers the DAC's common-mode current. The CMFB tail is 160 uA from the same IB as the input tail, so the controlled loads can move from 0 to 160 uA, which covers the spread of the bias currents over corners and crossings. The second stage is NMOS common source with Miller compensation. The CMFB senses the outputs through 20 kohm with 0.9 pF of feed-forward and compares with VCM. |

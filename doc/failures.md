@@ -194,3 +194,108 @@ Each failure met while building the first cut, with its cause and fix. Runs name
 - Fix: the output impedance is taken as R parallel C (158 ohm, 0.376 pF at tt), and the RF node is
   a state of the model. The model alone (model_gain bench, one-off) then gave 26.06, 23.62, 26.88
   and 24.05 dB at the four corners, 0.26 to 0.59 dB above the same transistor gains.
+
+## Stepped-tone figures read before the N-path had settled
+- Seen: per-period means of I + jQ in one-off cg runs at 928 MHz fit one pole with tau 61 to 66 ns
+  at ss_1v08_m40C. The average of the last 100 ns of each 250 ns step read the gain 0.6 dB low there
+  (23.46 against 24.07 dB settled) and the sideband ratio at 43.8 dB against 34.7 dB settled,
+  because each step's residue of the one before shows up as image.
+- Cause: 150 to 250 ns after a step is only 2.4 to 4 time constants at that corner.
+- Fix: cg, rej, rx and the model bench read each step from a one-pole fit over its last 150 ns,
+  checked against the fit over the later two thirds of the window (1% of the value at most), and
+  the run fails when the two disagree. rej opens its 20 MHz window 300 ns after the tone changes.
+  A fit from 50 ns after a step still disagreed by 1.1 to 1.2% at ss_1v08_m40C, so the windows
+  start 100 ns after each step.
+
+## Reception offset not settled after 100 ns
+- Seen: one-off cal runs with 400 ns of reception (two samples at tt_1v20_27C and at ss_1v08_m40C)
+  moved on for 200 to 300 ns after release. The outputs overshoot as the LNA turns on, and at
+  ss_1v08_m40C a slower part follows. The 100 ns figure was up to 0.7 mV from the 400 ns value. A
+  one-pole fit over the 100 ns disagreed with its later window by 0.4 to 2.2 mV, so it could not
+  stand in for the settled value.
+- Cause: at release HOLD falls, CLK2X starts and the LNA turns on together, and the LNA's output
+  step reaches the baseband through Cc and the N-path. At ss_1v08_m40C a second, slower settling
+  remains with the LNA already on, which is not explained yet.
+- Fix, in part: the reception deck turns the LNA on 25 ns before HOLD falls, which took the
+  overshoot out at tt (one-off run of one sample: the same settled value, 0.90 and -0.44 mV, reached
+  with one pole). The offset is still the average of the last 50 ns of the 100 ns reception, and
+  it stands in signoff/pending until it is read settled.
+- Note: the same sample gave outputs up to 0.3 mV apart in the first 100 ns of a 102 ns and a
+  402 ns run, so the reception offset is only repeatable to about 0.3 mV at reltol 1e-3.
+
+## LNA input match missed -10 dB
+- Seen: S11 from the new cg figure was -9.8 dB at tt_1v20_27C and -8.2 dB at ss_1v08_m40C at
+  928 MHz (one-off runs, Zin 91 - j21 and 97 - j33 ohm). The LNA alone with a 125 ohm load gave
+  -9.3 and -7.0 dB.
+- Cause: the bias block's IB falls to 27 uA at ss_1v08_m40C, so the LNA runs at 2.5 mA there with
+  gm near 50 mS, and (Rf + RL) / (1 + gm RL) stays near 100 ohm.
+- Fix: NMOS 390u in 26 fingers and Rf 2u x 3u (about 420 ohm). Rf alone fixed S11 but took the
+  noise figure to 7.8 dB at ss_1v08_85C. The LNA alone then gave -12.7, -10.6 and -14.2 dB at tt,
+  ss_1v08_m40C and ff_1v32_m40C, extracted.
+
+## LNA nets lost their names in the hand-drawn schematic
+- Seen: D and GP came out of xschem as net1 and net2, which broke the lna_loop rule of the Makefile.
+- Cause: a lab= property on a wire does not name its net in xschem.
+- Fix: lab_wire instances on D and GP.
+
+## Wide PMOS fingers gave bb_amp no gain
+- Seen: bb_amp drawn with 75u fingers in its input pair had an open-loop gain of -0.7 dB on the
+  schematic, and the chain's startup bench read 88.5 mV of common-mode error.
+- Cause: the kit's PMOS model gives 0.70 uA/um at 5 to 15u fingers, 0.59 at 20u, 0.09 at 40u and
+  0.016 at 75u (single-finger devices at the same bias, tt, L = 1.5u). The NMOS drifts the other
+  way, by about +15% from 10u to 20u.
+- Fix: PMOS fingers of 10u at most. bb_amp extracts as 298 MOS instances, so the chain still
+  simulates its schematic; the two copies would take the chain past 600 instances.
+
+## bb_amp common mode moved with the load fingers
+- Seen: MLF drawn with 11.25u fingers (ng 4) raised the startup common-mode error at ss_1v08_m40C
+  from 17.9 to 24.6 mV.
+- Cause: the NMOS model's current per um grows with finger width.
+- Fix: ng 6 (7.5u fingers), which gives 12.5 mV at that corner.
+
+## LVS and DRC of the new layouts
+- bb_amp: every gate was its own net in LVS, because the Metal1 gate stub began below the poly
+  contact; the stub now starts at the contact. The cparasitic wire loads fail LVS as ideal elements,
+  so bb_amp's configuration reads the schematic netlist without them.
+- DRC errors met and fixed: Cnt.b, M1.b and NBL.b at abutting tap bars, M2.d on small via pads,
+  pSD.b at the dummies, LU.a in the 81 um rows of bb_amp (tap bars between the rows), and Cnt.d at
+  the LNA's gate bars.
+
+## Model gain rose with amplitude
+- Seen: in Icarus the model gave 26 dB at 0.5 mV, 10.4 dB at 134 mV and 36 dB at 300 mV, with 17.7 V
+  at its outputs, and RFIN driven as the pin voltage gave 63 dB.
+- Cause: the LNA's pure cubic turns over above 0.87 of the IIP3 amplitude, nothing limited the
+  outputs, and the cubic was evaluated at the pin's 0.64 V of DC.
+- Fix: the cubic is held at its peak, the outputs limit at the swing measured on bb_amp, and RFIN_DC
+  from the LNA's operating point is subtracted.
+
+## Model in Verilator
+- Seen: Verilator stopped on two width warnings, and sar_bench failed there.
+- Cause: a disable of a named fork inside a task ended it in every running copy of the task. With
+  random start values, run_n could start low, so cal_sar's asynchronous reset saw no falling edge.
+- Fix: disable fork, --x-initial-edge, and strobes counted only after the first reset. Icarus now
+  compiles with -Wall, which found a package name read as an implicit one-bit wire in sar_bench.
+
+## model_switch operating point failed without notice
+- Seen: the model bench's switch deck failed gmin and source stepping at tt, and ngspice went on
+  from a transient operating point.
+- Cause: BB90, BB180 and BB270 had no DC path.
+- Fix: 1 Mohm from each to the common mode, and every run of the model bench fails when its log
+  shows a failed operating point.
+
+## BIAS 01 at the fast, hot, low-resistor crossing
+- Seen: startup_codes at ff_1v08_85C_rbcs (one-off `signoff sim` of signoff/crossings.toml) read a
+  common-mode error of 71.6 mV with BIAS at 01, against at most 50 mV. Code 00 read 36.9 mV.
+- Cause: the bias current is 30% above nominal at that crossing and the code adds 13.5%. The
+  amplifiers' output common mode then falls below VCM, where the common-mode loop has no range left.
+- Not fixed yet: it stands in signoff/pending.
+
+## Pair spacing of the extracted phase generator at the slow, cold corner
+- Seen: phase_gen's configuration (phase bench, no mismatch) reads LO270 3.0 degrees (9 ps) late
+  against LO90 at ss_1v08_m40C on the extracted layout, and 0.06 degree on the schematic. The
+  gates' output nodes fall 104 ps (LO90) and 114 ps (LO270) after clkb rises on the extracted
+  layout, 80 ps for all four on the schematic. The splitter's worse edge is 8.2 ps (5.3 ps at tt).
+- Cause: not found. The extracted capacitances of the four gate nodes, drivers and outputs are
+  equal in pairs, clkb's edges repeat within 0.2 ps from period to period, and the latches settle
+  more than 100 ps before the clock edge.
+- Not fixed yet: pair_spacing and splitter_skew stand in signoff/pending.
