@@ -6,6 +6,9 @@ The first review's cases were fixed in the plan before the first cut. The second
 cases were checked against the first cut by the shortest simulation that shows them. The first
 cut was then reviewed with simulations at corners and crossings (rows C1 to C4), and the plan
 for the corners, the drawn core, the model and the logic was read once more (rows R3.1 to R3.6).
+The signed-off design was then reviewed as a designer would, with runs that no configuration held
+and the model run as a chip's simulation would use it (rows R4.1 to R4.10), and the plan for the
+rest of the core and the eight-phase variant was read by hand (rows R5.1 to R5.6).
 Each case below names the bench, run or test that covers it, or the later part that brings it.
 
 .. list-table::

@@ -21,6 +21,31 @@ CALCLK, RST_N ─[cal_sar]─ DAC_I, DAC_Q ─[cal_dac I, Q]─ bb_amp first-sta
 [bias]─ LNA, bb_amp and cal_dac currents, VCM          BIAS[1:0] static trim
 ```
 
+## Getting started
+
+Once, on a new machine:
+
+```
+export PDK_ROOT=/opt/pdk                # the folder that holds ihp-sg13g2
+export PYTHON_EXE=/opt/eda/bin/python3  # a Python with KLayout's module, for the layout scripts
+export FLOW_HOME=/opt/orfs/flow         # OpenROAD-flow-scripts, for the logic's flow
+python3 -m pip install pytest numpy matplotlib
+```
+
+Then two commands cover normal use:
+
+| Command | What it does |
+|---|---|
+| `make rx` | The main job at tt_1v20_27C (CORNER=... for another): reset, calibration by cal_sar, release and the stepped tone on the whole IP. It takes about 17 minutes on one core, reports the simulated time every half minute, and ends with the conversion gain and a plot of I and Q in build/rx/rx.png |
+| `make test` | What CI runs: builds everything (netlists, the logic and the GDS of the drawn cells), checks the generated schematics against their device lists, runs the measurement tests and `signoff run` on each configuration in signoff/ side by side, about 55 minutes on 8 cores |
+
+The Makefile names a missing PDK_ROOT, tool or Python module in one line before it starts.
+The project needs these tools, all on the chip machine image: `signoff` (the sign-off command),
+ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, Verilator 5, a C++ compiler,
+OpenROAD and Yosys with OpenROAD-flow-scripts, KLayout's Python module with the PDK's PCell
+library, the IHP SG13G2 PDK, GNU make and Python 3 with numpy and pytest (matplotlib for the plots
+of `make rx` and doc/plots.py). `.ci/run` installs the Python packages and checks for the rest.
+
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` on commit 6b5c4ed, with `signoff run
@@ -90,36 +115,25 @@ a listed miss. The same patch fails noise_figure at every corner, and its other 
 The SAR fault (a bit kept whatever the comparator says) fails sar_bench. signoff/pending also
 lists the stretch row nf_channel_edge, which misses and gates nothing, and ci_cpu_minutes.
 
-## Running it
-
-Two commands cover normal use:
-
-| Command | What it does |
-|---|---|
-| `make rx` | The main job: the rx bench at typical, reset, calibration by cal_sar, release and the stepped tone, printing the conversion gain |
-| `make test` | What CI runs: builds everything (netlists, the logic and the GDS of the drawn core), checks the schematics against their device lists, runs the measurement tests and `signoff run` on each configuration in signoff/ side by side |
+## Records outside CI
 
 Longer records run outside CI, and each writes a note that names the commit it ran:
 
 | Command | What it does |
 |---|---|
 | `make crossings` | cg at the hot crossings and the phase, cal, nf, stab and startup benches at seven crossings of process, supply, temperature and passives, with no mismatch. Writes doc/crossings.md |
-| `make trim-compare` | The cal bench at tt_1v20_27C and ss_1v08_85C with a second reception at code 32, so that code 32 and the codes found are compared in both states. Writes doc/offset_trim.md |
+| `make trim-compare` | The cal bench at the four corners with a second reception at code 32, so that code 32 and the codes found are compared in both states. Writes doc/offset_trim.md |
+| `make settle-records` | cg and cal as CI runs them beside the same benches with 1 us steps and 400 ns of reception, at tt_1v20_27C and ss_1v08_m40C. Writes doc/records/settling.md |
+| `make bias-cg` | cg at BIAS 01 and 10 at ss_1v08_m40C and ff_1v32_m40C. Writes doc/records/bias_cg.md |
 | `make layout-images` | The pictures of the drawn cells in doc/img |
 | `make model-calibration` | The model's calibration over 1,000 random offsets at tt, with the parameters of the model bench's block simulations. Writes doc/records/model_calibration.md and .csv |
 | `make model-response` | The model's gain against the offset of the tone from the LO, 100 kHz to 60 MHz, at tt. Writes doc/records/model_response.md and .csv |
 | `make power-blocks` | The power deck at tt with one supply source for each block. Writes doc/records/power_blocks.md |
 
-The project needs these tools, all on the chip machine image: `signoff` (the sign-off command),
-ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, OpenROAD and Yosys with
-OpenROAD-flow-scripts in `$FLOW_HOME` (for flow/cal_sar), KLayout's Python module (in
-`$PYTHON_EXE`) with the PDK's PCell library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make and
-Python 3 with numpy and pytest. `.ci/run` installs the Python packages and checks for the rest.
-doc/plots.py also needs matplotlib.
-
-`signoff run signoff/leemix.toml` is the sign-off of the whole IP. signoff/phase_gen.toml and
-signoff/mixer.toml sign off the drawn core (DRC, LVS, extraction, one row on each cell and its
-planted fault), and signoff/crossings.toml holds the short rows at the crossing corners. The last
+`signoff run signoff/leemix.toml` is the sign-off of the whole IP. signoff/lna.toml,
+signoff/phase_gen.toml, signoff/mixer.toml and signoff/bb_amp.toml sign off the drawn cells (DRC,
+LVS, extraction and one row on each cell alone, with a planted fault where one applies), and
+signoff/crossings.toml holds the short rows at the crossing corners. The last
 line of each run is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met
 yet, and every part not built yet, stands in `signoff/pending` with its reason and measured figure.
 
@@ -128,11 +142,11 @@ yet, and every part not built yet, stands in `signoff/pending` with its reason a
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| RFIN | in | RF input, DC-coupled to the LNA (the board's DC block is external) |
+| RFIN | in | RF input, DC-coupled to the LNA, which biases it near 0.51 V at tt (the board's DC block is external) |
 | CLK2X | in | Clock at twice the LO, 1.726 to 1.856 GHz |
 | CALCLK | in | 10 MHz calibration clock |
 | RST_N | in | Low holds the calibration in reset, with the LO held and the LNA off |
-| BIAS1, BIAS0 | in | Static bias trim, 00 nominal, 01 +13%, 10 -13% |
+| BIAS1, BIAS0 | in | Static bias trim of every block's current, 00 and 11 nominal, 01 +13.5%, 10 -13.6% (bias bench at tt) |
 | OUTIP, OUTIN, OUTQP, OUTQN | out | Differential I and Q baseband outputs, common mode 0.3 VDD |
 | CAL_DONE | out | High once calibration has finished, 15 CALCLK cycles after RST_N rises |
 
@@ -140,8 +154,8 @@ yet, and every part not built yet, stands in `signoff/pending` with its reason a
 
 | Path | Contents |
 |---|---|
-| cells/ | The eight leaf cells as xschem schematics, drawn by tools/mksch.py from cells/devices/ |
-| layout/ | KLayout scripts that draw phase_gen and mixer from the PDK's PCells |
+| cells/ | The eight leaf cells as xschem schematics. lna and bb_amp are drawn by hand with wires; the other six are still drawn by tools/mksch.py from cells/devices/ as label grids |
+| layout/ | KLayout scripts that draw lna, phase_gen, mixer and bb_amp from the PDK's PCells |
 | spice/ | rx_analog (all analog blocks) and leemix (rx_analog with cal_sar through d_cosim) |
 | rtl/ | cal_sar, the calibration logic |
 | model/ | leemix_model, the real-number model, and its testbenches for gain, baseband response and calibration |
@@ -150,7 +164,7 @@ yet, and every part not built yet, stands in `signoff/pending` with its reason a
 | meas/ | Measurements that the benches run on ngspice's output, with tests in tests/ |
 | signoff/ | The configurations, the locked limits and the pending list |
 | doc/ | Datasheet and its plots (drawn by doc/plots.py), design notes, the model's note, design review, design failures, the crossing and trim notes, and the model's records in doc/records |
-| tools/ | The schematic drawer, the CPU table of a signoff run, the crossing and trim-compare tools, the layout pictures, the datasheet's table, the model's records and the power by block |
+| tools/ | The schematic drawer, the CPU table of a signoff run, the crossing, trim-compare and settling tools, make rx's runner, the layout pictures, the datasheet's table, the model's records and the power by block |
 | tests/ | Tests of the measurements and tools, and the planted faults in tests/faults/ |
 
 ## Benches and CPU
