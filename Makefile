@@ -60,10 +60,12 @@ gds: $(LAYOUTS:%=build/gds/%.gds)
 # The phase_gen script reads its sizes and nets from the device list
 build/gds/phase_gen.gds: cells/devices/phase_gen.txt
 
+# The kit's PCell library writes and deletes one fixed file in /tmp as it loads, so two scripts
+# started together (two fault builds, say) break each other. The lock takes them one at a time.
 build/gds/%.gds: layout/%.py
-	@: $(call need_pdk) $(call need_python,$(PYTHON_EXE),klayout,set PYTHON_EXE to a Python with the klayout module)
+	@: $(call need_pdk) $(call need_python,$(PYTHON_EXE),klayout,set PYTHON_EXE to a Python with the klayout module) $(call need,flock,util-linux's flock keeps the PCell library's loads apart)
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) $< $@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) flock /tmp/sg13g2_pycell.lock $(PYTHON_EXE) $< $@
 
 # Pictures of the drawn cells for the datasheet, committed
 layout-images: gds
@@ -148,7 +150,7 @@ settle-records: all
 	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas layout || echo ' with uncommitted changes')" > build/settle/commit.txt
 	{ cat signoff/leemix.toml; \
 	  printf '\n[[bench]]\nname = "cg_long"\ndeck = "benches/cg_long.sp"\nminutes = 240\n'; \
-	  printf 'post = "python3 -m meas.gain cg_long.dat --ends 1e-6,2e-6,3e-6 --span 150e-9 --fit --figures gain_db,sideband_db"\n'; \
+	  printf 'post = "python3 -m meas.gain cg_long.dat --ends 0.9e-6,1.9e-6,2.9e-6 --span 100e-9 --figures gain_db,sideband_db"\n'; \
 	  printf '\n[[bench]]\nname = "cal_long"\ncommand = "python3 -m meas.cal --flo 928e6 --reception 400e-9"\n'; \
 	  printf 'cell = ["lna", "phase_gen", "mixer", "bb_amp", "cal_dac", "cal_mux", "comparator", "bias"]\n'; \
 	  printf '\n[[spec]]\nname = "cg_long_gain"\nfigure = "cg_long.gain_db"\nstretch = true\nat = { flo = 928e6 }\n'; \
@@ -218,7 +220,7 @@ power-blocks: all
 	signoff sim build/power_blocks/leemix.toml power_blocks --corner tt_1v20_27C --at flo=928e6 \
 	    --out build/power_blocks/run | tee build/power_blocks/run.log
 	$(PYTHON) tools/power_table.py build/power_blocks/run.log doc/records/power_blocks.md \
-	    --run "$(RECORD_COMMIT), at tt_1v20_27C and 928 MHz, phase_gen and mixer extracted, the other blocks from their schematics."
+	    --run "$(RECORD_COMMIT), at tt_1v20_27C and 928 MHz, the LNA, phase_gen and mixer extracted, the other blocks from their schematics."
 
 clean:
 	rm -rf build spec

@@ -223,3 +223,130 @@ Each case below names the bench, run or test that covers it, or the later part t
      - minor
      - The quarter DAC step brings it to 6 uA, 2.4% of the branch at tt.
      - Operating point of bb_amp with its DAC at code 32, recorded in Design failures
+   * - R4.1
+     - No judged figure showed that the trim acts: the code-32 offset in reception is under a third
+       of the 15 mV row, so a dead DAC, or search and reception decks that drew different mismatch,
+       would still pass.
+     - serious
+     - The cal bench fails when the reception deck's code-32 output is more than 10 uV from the
+       search's (draw_check_uv). Rows of the project offset_held_i and offset_held_q hold the
+       offset with the LO held at the codes found to 3 mV at mean plus 3 sigma, 16 samples, every
+       corner. `make trim-compare` now covers the four corners.
+     - cal at every corner (offset_held_i, offset_held_q, the draw check), tests/test_cal.py. The
+       four-corner trim-compare record has not been run yet (signoff/pending).
+   * - R4.2
+     - The reception offset is averaged 50 to 100 ns after release while the N-path settles with
+       tau 40 to 58 ns, so part of a step is still to come.
+     - serious
+     - The reception deck turns the LNA on 25 ns before release, which removes the LNA's start-up
+       from the reception. A one-pole fit could not stand in for the settled value: over 100 ns it
+       disagreed with its own later window by 0.4 to 2.2 mV at ss_1v08_m40C, where a slower
+       settling remains (Design failures, "Reception offset not settled after 100 ns"). The
+       figure is still the 50 ns average.
+     - Open, in signoff/pending (reception_offset_settled). `make settle-records` compares the CI
+       figure with 400 ns of reception.
+   * - R4.3
+     - The stepped-tone solve averaged 150 to 250 ns after each step, so the gain read low and a
+       residue of the previous step read as image. rej opened its 20 MHz window 100 ns after the
+       tone changed.
+     - serious
+     - Each step is read from a one-pole fit over its last 150 ns (from 100 ns after the step),
+       checked against the fit over the window's later two thirds and refused beyond 1%. cg, rej,
+       rx and the model bench use it, and rej opens its 20 MHz window 300 ns after the change. No
+       run became longer but rej, by 150 ns.
+     - meas/settle.py with tests/test_settle.py and tests/test_gain.py; cg, rej, rx and model;
+       `make settle-records` against 1 us steps
+   * - R4.4
+     - Each pair's spacing from 180 degrees was never judged, and the splitter's two paths (three
+       inverters against a transmission gate and two inverters) match at tt only.
+     - serious
+     - The phase bench reports both pairs' spacing and the splitter skew. phase_gen's
+       configuration has rows on the worse pair (within 2 degrees) and the skew (within the 1 ps
+       budget) at tt and both extremes, extracted, and leemix a row on the pair spacing over 30
+       samples at tt.
+     - phase (pair_spacing, splitter_skew in phase_gen.toml; pair_spacing in leemix.toml). Both
+       rows of phase_gen miss (3.0 degrees and 8.2 ps at ss_1v08_m40C) and stand in
+       signoff/pending; the splitter is not repaired yet.
+   * - R4.5
+     - The input match was never reported, and with the mixer's in-band load the LNA's input sat
+       near 93 to 110 ohm.
+     - serious
+     - S11 from cg's RFIN phasor and the source current, a row of the project at every corner and
+       both band edges. It missed (-9.8 dB at tt, -8.2 dB at ss_1v08_m40C), so the LNA was
+       resized with its layout: NMOS 390u in 26 fingers and Rf about 420 ohm (Design failures,
+       "LNA input match missed -10 dB").
+     - cg (input_match), and the LNA's own configuration (S11 with a 125 ohm load at tt and both
+       extremes, extracted)
+   * - R4.6
+     - BIAS[1:0] was never simulated, and the trim was documented as 13%.
+     - serious
+     - The bias deck prints each block's current at the four codes at every corner, with rows on
+       the step (+13.5% and -13.6% at tt), and startup runs at each code at every corner and at
+       the seven crossings. cg at 01 and 10 at the extreme corners is `make bias-cg`. At
+       ff_1v08_85C_rbcs with code 01 the common mode misses (82.8 mV).
+     - bias and startup_codes at every corner; crossings (bb_cm_start_up_codes, pending);
+       doc/records/bias_cg.md
+   * - R4.7
+     - HOLD, SEL_Q and the DAC codes reach the analog blocks through ideal bridges with 100 ps edges,
+       and the flow's output load is 10 fF against about 90 fF on the extracted HOLD net.
+     - minor
+     - Not done yet: the kit's output buffers with the routed wire load in leemix.spice, the flow's
+       set_load from the extracted loads, and the swept HOLD release as a recorded target.
+     - Open, in signoff/pending (logic_drivers, hold_sweep)
+   * - R4.8
+     - The model was not usable in a chip's simulation: the cubic turned over, RFIN as the pin
+       voltage gave 63 dB, a supply tied to 1 read 1.0 V, outputs moved only at events, and
+       Verilator stopped on width warnings with sar_bench failing there.
+     - serious
+     - The cubic holds its peak, the outputs limit at the measured swing within the rails, RFIN is
+       taken about RFIN_DC, a supply out of range stops the simulation, and the outputs move on a
+       0.5 ns step. The model and sar_bench compile without warnings in both simulators.
+     - tests/test_model_pins.py (sweep from 0.5 mV to 1 V, supply tied to 1'b1, RFIN as the pin
+       voltage, Verilator lint), sar_bench and sar_bench_verilator in CI
+   * - R4.9
+     - Several document figures were stale, and the README's CPU column was wall time of runs that
+       shared 8 cores.
+     - minor
+     - Figures regenerated from the clean-clone run named in each document, superseded failures
+       marked, and the CPU column named for what it measures.
+     - README, datasheet, design notes, this table
+   * - R4.10
+     - The I/Q error held at tt only: at ss_1v08_m40C with 30 samples its sigma doubled and mean
+       minus 3 sigma was -2.89 degrees.
+     - serious
+     - A row of the project on the I/Q error at ss_1v08_m40C, 30 samples. phase_gen has not been
+       re-sized for matching at that corner yet.
+     - phase at ss_1v08_m40C (iq_phase_error_cold, pending)
+   * - R5.1
+     - Gating one 50% counter level with one CLK4X half gives two pulses per LO period.
+     - serious
+     - Each phase of the variant is the 90 degree window L(k) and not L(k + 90) passing the CLK4X
+       half in its second half.
+     - The variant's phase_gen8 bench and its settling-margin bench, not built yet
+   * - R5.2
+     - The variant's harmonic rejection rests on the weights and phases, not on RF attenuation.
+     - serious
+     - A 35 dB row with a per-path sigma of 1 ps.
+     - The variant's harmonic estimate over 30 samples and the chain at tt, not built yet
+   * - R5.3
+     - Summing eight nodes into two amplifiers raises their noise gain to 6.5.
+     - serious
+     - One amplifier per pair of opposite nodes and a passive weighted sum (hr_sum).
+     - The variant's nf at every corner, not built yet
+   * - R5.4
+     - The variant's power was budgeted at 14 mW while its phase generator at least doubles.
+     - serious
+     - 16 mW budgeted, with the variant's own limit of 18 mW and its reason; leemix keeps 14 mW.
+     - The variant's power at tt, not built yet
+   * - R5.5
+     - The variant's CI runs and the proof rows would take CI near its 120-minute limit.
+     - serious
+     - A table of the variant's CI runs of about 170 CPU minutes, the rest as recorded targets.
+     - The clean-clone run of .ci/run once the variant is built
+   * - R5.6
+     - CLK4X departs from the specification's clock, the settling rule and the folding factor were
+       off, and a pure cubic in the model turns over.
+     - minor
+     - CLK4X stated as the variant's requirement; settled figures from a checked fit (R4.3); 1.053;
+       the model holds its peak (R4.8).
+     - cg and the model tests now; the variant's datasheet later
