@@ -250,12 +250,15 @@ Each case below names the bench, run or test that covers it, or the later part t
        residue of the previous step read as image. rej opened its 20 MHz window 100 ns after the
        tone changed.
      - serious
-     - Each step is read from a one-pole fit over its last 150 ns (from 100 ns after the step),
-       checked against the fit over the window's later two thirds and refused beyond 1%. cg, rej,
-       rx and the model bench use it, and rej opens its 20 MHz window 300 ns after the change. No
-       run became longer but rej, by 150 ns.
-     - meas/settle.py with tests/test_settle.py and tests/test_gain.py; cg, rej, rx and model;
-       `make settle-records` against 1 us steps
+     - rej, rx and the model bench read each step from a one-pole fit over its last 150 ns (from
+       100 ns after the step), checked against the fit over the window's later two thirds and
+       refused beyond 1%. rej opens its 20 MHz window 300 ns after the change, its only longer run
+       (150 ns). cg still averages: the fit refused its first step at 863 MHz at three corners,
+       where the outputs creep through the first 300 ns (Design failures, "Stepped-tone figures read
+       before the N-path had settled").
+     - meas/settle.py with tests/test_settle.py and tests/test_gain.py; rej, rx and model. cg stands
+       in signoff/pending (stepped_tone_settled); `make settle-records` compares it with 1 us steps
+       and has not been run yet.
    * - R4.4
      - Each pair's spacing from 180 degrees was never judged, and the splitter's two paths (three
        inverters against a transmission gate and two inverters) match at tt only.

@@ -48,11 +48,19 @@ amplifier outputs).
 The cal bench is a command bench with three decks that include the same header, so they draw the
 same mismatch. The search runs leemix with cal_sar through d_cosim and the LO held, which gives the
 clocks, the code-32 output before the first decision and the codes found. A short held run of
-rx_analog alone at code 32 must reproduce that code-32 output (draw_check_uv, at most 0.33 uV over the 64
-runs of the clean-clone run of commit a3f0623). The reception deck holds rx_analog at the codes found, then releases HOLD, turns
-the LNA on and starts CLK2X together, as at DONE, and averages the outputs over the last whole LO
-periods of 50 ns after 100 ns of reception. Only the search carries an event-driven instance, which
-doubles ngspice's time points wherever it is present.
+rx_analog alone at code 32 must reproduce that code-32 output, and the bench fails when the two
+differ by more than 10 uV (draw_check_uv). The reception deck holds rx_analog at the codes found,
+with the LNA off and the LO held, for 2 ns (held_i_mv and held_q_mv), turns the LNA on, then
+releases HOLD and starts CLK2X 25 ns later, and averages the outputs over the last whole LO periods
+of 50 ns after 100 ns of reception. On the chip the LNA turns on at DONE with the LO, but its
+start-up would ring through the N-path for longer than the reception lasts. Only the search
+carries an event-driven instance, which doubles ngspice's time points wherever it is present.
+
+The stepped-tone benches rej, rx and the model's transistor run read each phase step from a
+one-pole fit of the per-period means over its last 150 ns (meas/settle.py). The fit over the later
+two thirds of the window must give the same settled value within 1%, or the run fails. cg still
+averages the last 100 ns of each step, because at 863 MHz its first step does not settle as one
+pole in 300 ns.
 
 The hold bench runs six phase generators, each with its mixer, with CLK2X running under HOLD and
 HOLD falling 10 ps either side of each CLK2X edge and 60 and 90 ps after a falling edge. It checks
@@ -79,3 +87,21 @@ each phase. sar_reset starts cal_sar with every register unknown and counts unkn
 after reset. sar_flow runs the stock OpenROAD flow for ihp-sg13g2 on cal_sar (flow/cal_sar) with
 the slow and fast libraries, a 5% derate in the SDC and 2 cores, and reads the route violations and
 the worst slacks of each corner with its own OpenROAD session on the final database and SPEF.
+
+## Layout
+
+Four cells are drawn, each by one KLayout script in layout/ that places the kit's PCells on fixed
+rows and tracks. Each has its own configuration of kind analog with DRC, LVS, capacitance extraction
+and one row on the cell alone at tt and the two extreme corners.
+
+| Cell | Floor plan | Row of its own configuration |
+|---|---|---|
+| lna | IN enters on the left under CA, the PMOS (12 fingers of 12.5u) sits above the NMOS (26 of 15u) in the middle, each in its own guard ring, Rf beside them between IN and the drains, and the two Cc units lead on to OUT on the right. 40 MOS instances extracted | S11 with a 125 ohm load standing for the mixer, at most -10 dB |
+| phase_gen | Splitter, gates and latches, and drivers in three row pairs, the complement path mirroring the true one | I/Q error, pair spacing and splitter skew with no mismatch |
+| mixer | Four interdigitated switches with dummies under a symmetric array of 72 MIM units | Switch resistance |
+| bb_amp | PMOS rows (loads and tails, the CMFB pair, the input pair in three 40-finger rows) over NMOS rows (second stage, fixed and controlled loads), then the resistors, with the MIM capacitors in mirrored columns on both sides. Pair and loads alternate A B B A with dummies at the row ends, RLP and RLN split A B B A. 298 MOS instances extracted | Open-loop gain, at least 40 dB, which keeps the closed loop within 0.21 dB of Rf / (R1 + Zs) |
+
+The chain's configuration simulates lna, phase_gen and mixer from their extractions. bb_amp is
+still simulated from its schematic there, because the kit's PMOS model loses current per um on
+fingers wider than about 15u, so the cell needs one finger per 10u and two extracted copies would
+take the chain past 600 MOS instances.

@@ -1,6 +1,7 @@
 # Design failures
 
-Each failure met while building the first cut, with its cause and fix. Runs named one-off were made on the schematics during design and are not part of CI.
+Each failure met in the design, with its cause and fix, oldest first. An entry that a later one
+replaces says so in its first line. Runs named one-off were made during design and are not part of CI.
 
 ## LNA gm collapses at ss_1v08_m40C
 - Seen: the first simulation of the project, a one-off operating point of a plain self-biased
@@ -70,15 +71,14 @@ Each failure met while building the first cut, with its cause and fix. Runs name
   itself and is left for the next revision.
 
 ## Baseband common mode lost at ss_1v08_85C
+- Superseded: fixed later, see "Baseband common mode lost when hot, fixed".
 - Seen: in the signoff run of the first cut (commit 58704bb) cg gave 7.5 dB at ss_1v08_85C. Both amplifiers sat with their outputs
   near 0.18 V against VCM at 0.32 V.
 - Cause: at that corner the bias block gives 1.28 times its typical current to the amplifiers and
   1.35 times to the DACs. The first-stage balance then needs more correction than the
   common-mode loop's controlled loads can give, and with no DC path into the baseband nodes
   other than the amplifier itself the common mode drifts to where the loop runs out of range.
-- Fix: not made in the first cut. The rows at ss_1v08_85C stay in signoff/pending with their
-  figures. The next revision will widen the controlled share of the first-stage load or trim the
-  fixed loads from the same reference as the DAC.
+- Fix: not made in the first cut (the later fix is the entry below).
 
 ## Whole-chain transients with the logic are twice as slow
 - Seen: in one-off runs of the cal deck cut to 1.7 us, the reception took 145 time points per ns,
@@ -104,7 +104,8 @@ Each failure met while building the first cut, with its cause and fix. Runs name
   pair without headroom at ff 1.08 V 85 C (138 mV of common-mode error), so the degeneration went
   and the pair widened to 100u/1u. The common-mode loop's phase margin fell to 42 degrees with the
   larger gain, and came back to 56 degrees or more with shorter CMFB mirror devices (2u) and 0.9 pF
-  of sense feed-forward.
+  of sense feed-forward. (The feed-forward was 0.9 pF in this fix; the schematic now has CSP and
+  CSN of 20u x 20u, about 0.6 pF.)
 
 ## Comparator offset larger than the offset it trims
 - Seen: in the first 16-sample run of the split cal bench at tt (schematic), the trimmed output with
@@ -198,14 +199,27 @@ Each failure met while building the first cut, with its cause and fix. Runs name
 ## Stepped-tone figures read before the N-path had settled
 - Seen: per-period means of I + jQ in one-off cg runs at 928 MHz fit one pole with tau 61 to 66 ns
   at ss_1v08_m40C. The average of the last 100 ns of each 250 ns step read the gain 0.6 dB low there
-  (23.46 against 24.07 dB settled) and the sideband ratio at 43.8 dB against 34.7 dB settled,
-  because each step's residue of the one before shows up as image.
+  (23.46 against 24.07 dB from the fit) and the sideband ratio at 43.8 dB against 34.7 dB, because
+  each step's residue of the one before shows up as image.
 - Cause: 150 to 250 ns after a step is only 2.4 to 4 time constants at that corner.
-- Fix: cg, rej, rx and the model bench read each step from a one-pole fit over its last 150 ns,
+- Fix, in part: rej, rx and the model bench read each step from a one-pole fit over its last 150 ns,
   checked against the fit over the later two thirds of the window (1% of the value at most), and
   the run fails when the two disagree. rej opens its 20 MHz window 300 ns after the tone changes.
   A fit from 50 ns after a step still disagreed by 1.1 to 1.2% at ss_1v08_m40C, so the windows
   start 100 ns after each step.
+- Still open for cg: in the clean-clone rehearsal run of d9ba0d2 the fit refused the first step at
+  863 MHz at tt_1v20_27C, ss_1v08_85C and ss_1v08_m40C (11%, 23% and 2.9% between the windows),
+  where the outputs still creep through the first 300 ns. Every step at 928 MHz, and the second and
+  third steps at 863 MHz, agreed within 0.9%. cg averages its steps as before and stands in
+  signoff/pending.
+
+## Layout scripts broke each other in parallel fault builds
+- Seen: in the clean-clone rehearsal run of d9ba0d2 the fault lna_rf_fifth_model could not build its
+  GDS (FileNotFoundError on /tmp/via_stack_code_pre.py), while the fault lna_rf_fifth_noise, which
+  signoff built at the same time from the same patch, was fine.
+- Cause: the kit's PCell library writes and deletes one fixed file in /tmp each time it is imported,
+  so two KLayout scripts that start together race for it.
+- Fix: the Makefile runs every layout script under flock on one lock file.
 
 ## Reception offset not settled after 100 ns
 - Seen: one-off cal runs with 400 ns of reception (two samples at tt_1v20_27C and at ss_1v08_m40C)
@@ -285,9 +299,12 @@ Each failure met while building the first cut, with its cause and fix. Runs name
 
 ## BIAS 01 at the fast, hot, low-resistor crossing
 - Seen: startup_codes at ff_1v08_85C_rbcs (one-off `signoff sim` of signoff/crossings.toml) read a
-  common-mode error of 71.6 mV with BIAS at 01, against at most 50 mV. Code 00 read 36.9 mV.
+  common-mode error of 71.6 mV with BIAS at 01, against at most 50 mV, and 82.8 mV with the
+  resized LNA and bb_amp's new fingers in the clean-clone rehearsal run of d9ba0d2 (47.3 mV at
+  code 00).
 - Cause: the bias current is 30% above nominal at that crossing and the code adds 13.5%. The
-  amplifiers' output common mode then falls below VCM, where the common-mode loop has no range left.
+  amplifiers' output common mode falls below VCM, and the CMFB pair is fully steered (CMS 83 mV
+  below VCM), so the controlled load is at the top of its range.
 - Not fixed yet: it stands in signoff/pending.
 
 ## Pair spacing of the extracted phase generator at the slow, cold corner
