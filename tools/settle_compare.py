@@ -3,10 +3,10 @@
 import argparse
 import glob
 import os
-import re
 import sys
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from cal_compare import read_sample
+
 # bench in CI, its long version, the log that holds the figures, the figures and the agreement asked of each
 PAIRS = [
     ("cg", "cg_long", "post.log", {"gain_db": 0.1, "sideband_db": None}),
@@ -14,22 +14,12 @@ PAIRS = [
 ]
 
 
-def figures(path):
-    found = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.fullmatch(rf"(\w+) = ({NUMBER})", line.strip())
-            if match:
-                found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def runs(run, bench, log):
     """Figures of every run of a bench, by the run's folder name."""
     paths = sorted(glob.glob(os.path.join(run, "spec", bench, "*", log)))
     if not paths:
         raise ValueError(f"{run}: no runs of {bench}")
-    return {os.path.basename(os.path.dirname(path)): figures(path) for path in paths}
+    return {os.path.basename(os.path.dirname(path)): read_sample(path) for path in paths}
 
 
 def compare(run):
