@@ -11,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from meas.cal import RELEASE  # noqa: E402
 from meas.waves import load  # noqa: E402
 
 
@@ -42,8 +43,9 @@ def phases(record, path, title, flo):
            {"loc": "upper right", "ncol": 4})
 
 
-def calibration(search, reception, path, title, release=2e-9):
-    """The search with the LO held, then the reception deck, which starts held at the codes found."""
+def calibration(search, reception, path, title, release=RELEASE):
+    """The search with the LO held, then the reception deck, which starts held at the codes found
+    and releases the LO at release, drawn at DONE."""
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     done = search["time"][search["done"] > 0.5 * search["done"].max()][0]
     shift = done - release
@@ -81,7 +83,7 @@ def band(spec, path, title):
     for corner in CORNERS:
         points = [(flo, gains[f"{corner} flo={flo * 1e6:.1f}"]) for flo in (863, 928)]
         axis.plot([flo for flo, _ in points], [gain for _, gain in points], marker="o", label=corner)
-    axis.axhline(18, color="grey", linewidth=0.8, linestyle="--")
+    axis.axhline(18, color="grey", linewidth=0.8, linestyle="--", label="limit, 18 dB")
     axis.set_ylim(16, 28)
     finish(figure, axis, ("LO frequency, MHz", "conversion gain, dB"), title, path, {"loc": "lower right", "ncol": 2})
 
@@ -103,7 +105,7 @@ def noise(spec, path, title):
     for corner in CORNERS:
         spot = load(os.path.join(spec, "nf", f"{corner}_flo_928000000.0", "nf_spot.dat"), ["frequency", "nf_db"])
         axis.semilogx(spot["frequency"] / 1e3, spot["nf_db"], label=corner)
-    axis.axhline(8, color="grey", linewidth=0.8, linestyle="--")
+    axis.axhline(8, color="grey", linewidth=0.8, linestyle="--", label="limit, 8 dB")
     finish(figure, axis, ("baseband frequency, kHz", "DSB noise figure, dB (estimate)"), title, path,
            {"loc": "upper right", "ncol": 2})
 

@@ -4,8 +4,9 @@ Leemix is an 863 to 928 MHz zero-IF quadrature receiver front end in IHP SG13G2:
 resistive-feedback inverter LNA, a divide-by-two 25% four-phase generator, a four-path passive
 mixer whose baseband capacitors form an N-path filter, two fully differential Miller amplifiers,
 and a power-up offset calibration with 6-bit current DACs, one StrongARM comparator and
-synthesisable SystemVerilog logic. The phase generator and the mixer are drawn, and every figure
-below that involves them is from their extracted layout, with the other blocks from their
+synthesisable SystemVerilog logic. The LNA, the phase generator, the mixer and the baseband
+amplifier are drawn. Every figure below that involves the LNA, the phase generator or the mixer is
+from their extracted layouts, and the other blocks, the amplifier among them, from their
 schematics. A real-number SystemVerilog model of the whole chain (model/leemix_model.sv) serves
 the chip's logic simulations. Noise figures are estimates from .noise, because ngspice has no
 periodic noise analysis.
@@ -15,11 +16,11 @@ periodic noise analysis.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| RFIN | in | RF input, DC-coupled to the LNA (the board's DC block is external) |
-| CLK2X | in | Clock at twice the LO, 1.726 to 1.856 GHz, rail to rail |
-| CALCLK | in | 10 MHz calibration clock |
+| RFIN | in | RF input, DC-coupled to the LNA, which biases it at 0.51 V at tt (the board's DC block is external) |
+| CLK2X | in | Clock at twice the LO, 1.726 to 1.856 GHz, rail to rail, 50% duty, about 20 fF |
+| CALCLK | in | 10 MHz calibration clock, rail to rail, into the logic's input buffer |
 | RST_N | in | Low holds the calibration in reset, with the LO held and the LNA off |
-| BIAS1, BIAS0 | in | Static bias trim, 00 nominal, 01 +13%, 10 -13% |
+| BIAS1, BIAS0 | in | Static trim of every block's bias current, 00 and 11 nominal, 01 +13.5%, 10 -13.6% |
 | OUTIP, OUTIN, OUTQP, OUTQN | out | Differential I and Q baseband outputs, common mode 0.3 VDD, for a 1 pF load each |
 | CAL_DONE | out | High once calibration has finished, 15 CALCLK cycles after RST_N rises |
 
@@ -37,65 +38,103 @@ periodic noise analysis.
 
 Each cell is one corner. Two figures (a / b) are at 863 and 928 MHz, a range runs from mean
 minus to mean plus 3 sigma over the mismatch samples, and a blank cell is a corner that the row
-does not run at. "Extracted core" means phase_gen and the mixer from their extracted layouts
-(capacitance only) with the other blocks from their schematics. "Model" is the real-number model
+does not run at. "Extracted core" means the LNA, phase_gen and the mixer from their extracted
+layouts (capacitance only) with the other blocks from their schematics. The startup_codes rows give
+BIAS1 BIAS0 at 00, 10, 01 and 11 in that order. "Model" is the real-number model
 with its parameters from block simulations at the corner. The logic rows come from cal_sar's RTL in
 Icarus and from its routed layout.
 
 <!-- results table: written by tools/datasheet_table.py, do not edit by hand -->
-From the clean-clone run of `.ci/run` on commit 6b5c4ed, 2026-12-20 (`signoff run signoff/leemix.toml`, SIGNOFF OPEN with only the listed fault miss open).
+From the clean-clone run of `.ci/run` on commit eefed57, 2026-12-21 (`signoff run signoff/leemix.toml`, SIGNOFF OPEN with only the rows and the fault miss of signoff/pending open).
 
 | Row | Limit | tt_1v20_27C | ss_1v08_85C | ff_1v32_m40C | ss_1v08_m40C | From |
 |---|---|---|---|---|---|---|
-| conversion_gain | at least 18 dB | 25.88 / 25.8 | 23.06 / 23.06 | 26.66 / 26.54 | 23.33 / 23.46 | extracted core |
-| rejection_20mhz | at least 15 dB | 20.75 |  |  |  | extracted core |
-| noise_figure | at most 8 dB | 5.282 | 6.979 | 4.309 | 5.299 | schematic, mixer extracted |
+| power_up_sequence | at least 18 dB | 26.68 |  |  |  | extracted core |
+| quadrature | at least 20 dB | 52.75 / 39.92 | 37.7 / 39.65 | 37.01 / 42.04 | 30.53 / 37.88 | extracted core |
+| oob_iip3 | at least -10 dBm (stretch) | 0.6226 |  |  |  | extracted core |
+| model_agreement | -1 to 1 dB | 0.2496 | 0.5191 | 0.2854 | 0.5653 | model and extracted core |
+| conversion_gain | at least 18 dB | 26.71 / 26.63 | 24.9 / 24.84 | 27.41 / 27.28 | 24.62 / 24.62 | extracted core |
+| rejection_20mhz | at least 15 dB | 19.83 |  |  |  | extracted core |
+| noise_figure | at most 8 dB | 5.376 | 6.666 | 4.398 | 5.301 | schematic, LNA and mixer extracted |
 | iq_phase_error | -2 to 2 deg | -0.971 to 1.62 |  |  |  | extracted core |
-| offset_i | -15 to 15 mV | -1.22 to 2.67 | -1.76 to 1.23 | -2.82 to 3.75 | -1.56 to 1.53 | extracted core |
-| offset_q | -15 to 15 mV | -2.57 to 1.17 | -1.89 to 1.07 | -6.45 to 3.61 | -1.68 to 0.72 | extracted core |
+| offset_i | -15 to 15 mV | -0.731 to 1.69 | -1.57 to 1.06 | -4.07 to 3.53 | -1.51 to 1.12 | extracted core |
+| offset_q | -15 to 15 mV | -1.72 to 0.679 | -1.91 to 0.548 | -5.2 to 4.83 | -1 to 0.912 | extracted core |
 | calibration_clocks | at most 16 cycles | 15 (all 16) | 15 (all 16) | 15 (all 16) | 15 (all 16) | extracted core |
-| power | at most 14 mW | 11.29 |  |  |  | extracted core |
-| offset_untrimmed_i | reported (stretch) | -2.74 to 3.06 | -2.84 to 3.42 | -2.68 to 2.94 | -2.29 to 2.6 | extracted core |
-| offset_untrimmed_q | reported (stretch) | -3.61 to 3.63 | -3.6 to 3.81 | -3.56 to 3.54 | -3.21 to 3.31 | extracted core |
-| oob_iip3 | at least -10 dBm (stretch) | 1.246 |  |  |  | extracted core |
-| power_up_sequence | at least 18 dB | 25.63 |  |  |  | extracted core |
-| quadrature | at least 20 dB | 43.04 / 37.48 | 34.18 / 48.94 | 43.55 / 43.3 | 27.93 / 43.82 | extracted core |
-| bb_loop_phase_margin | at least 45 deg | 65.22 | 71.27 | 60.57 | 69.7 | schematic |
-| bb_cmfb_phase_margin | at least 45 deg | 57.26 | 59.02 | 55.97 | 58.11 | schematic |
-| lna_loop_phase_margin | at least 45 deg | 133.4 | 132.3 | 140.6 | 124.7 | schematic |
-| bias_start_up | at least 0.5 | 1 | 1 | 1 | 1 | schematic |
-| lna_start_up | at least 0.5 | 1 | 1 | 1 | 1 | schematic |
-| bb_cm_start_up | at most 50 mV | 8.987 | 3.409 | 10.08 | 17.91 | schematic |
-| model_agreement | -1 to 1 dB | 0.259 | 0.5563 | 0.3375 | 0.585 | model and extracted core |
+| power | at most 14 mW | 11.51 |  |  |  | extracted core |
+| offset_untrimmed_i | reported (stretch) | -2.56 to 3.38 | -2.78 to 3.79 | -2.41 to 3.14 | -2.02 to 2.82 | extracted core |
+| offset_untrimmed_q | reported (stretch) | -4.02 to 3.07 | -3.95 to 3.22 | -3.94 to 2.95 | -3.42 to 2.66 | extracted core |
+| bb_loop_phase_margin | at least 45 deg | 65.08 | 71.27 | 60.38 | 69.62 | schematic |
+| bb_cmfb_phase_margin | at least 45 deg | 57.46 | 59.42 | 56.16 | 58.46 | schematic |
+| lna_loop_phase_margin | at least 45 deg | 142.2 | 142.8 | 147.3 | 133.1 | schematic |
+| bias_start_up | at least 0.5 | 1 | 1 | 1 | 1 | schematic, LNA and mixer extracted |
+| lna_start_up | at least 0.5 | 1 | 1 | 1 | 1 | schematic, LNA and mixer extracted |
+| bb_cm_start_up | at most 50 mV | 3.917 | 10.71 | 5.397 | 12.51 | schematic, LNA and mixer extracted |
 | logic_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
 | logic_route | at most 0 | 0 |  |  |  | routed logic |
 | logic_setup_slack | at least 0 ns | 28.94 |  |  |  | routed logic |
 | logic_hold_slack | at least 0 ns | 0.1242 |  |  |  | routed logic |
-| npath_return_path | at most 60 ohm | 46.9 |  |  |  | extracted core |
+| input_match | at most -10 dB | -14.45 / -14.07 | -16.37 / -14.48 | -16.57 / -16.33 | -13.22 / -12.14 | extracted core |
+| offset_held_i | -3 to 3 mV | -0.96 to 1.27 | -0.973 to 1.55 | -1.14 to 1.16 | -0.865 to 1.11 | extracted core |
+| offset_held_q | -3 to 3 mV | -1.12 to 1.42 | -1.09 to 1.41 | -1.12 to 1.35 | -0.7 to 1.01 | extracted core |
+| iq_phase_error_cold | -2 to 2 deg |  |  |  | -2.89 to 2.48 | extracted core |
+| pair_spacing | -2 to 2 deg | -0.0409 to 2.07 |  |  |  | extracted core |
+| bias_start_up_codes | at least 0.5 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | schematic, LNA and mixer extracted |
+| lna_start_up_codes | at least 0.5 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | schematic, LNA and mixer extracted |
+| bb_cm_start_up_codes | at most 50 mV | 3.917 / 5.392 / 2.246 / 3.917 | 10.71 / 1.731 / 30.19 / 10.71 | 5.397 / 6.369 / 4.394 / 5.397 | 12.51 / 13.37 / 11.7 / 12.51 | schematic, LNA and mixer extracted |
+| power_every_corner | reported (stretch) | 11.51 | 11.15 | 13.94 | 6.36 | extracted core |
+| power_in_reset | reported (stretch) | 4.562 | 4.373 | 5.65 | 2.652 | extracted core |
+| clk2x_input_capacitance | reported (stretch) | 20.54 | 19.11 | 21.52 | 19.25 | extracted core |
+| bias_trim_up | 1.1 to 1.16 | 1.135 | 1.136 | 1.134 | 1.139 | schematic |
+| bias_trim_down | 0.84 to 0.9 | 0.8638 | 0.8629 | 0.864 | 0.8602 | schematic |
+| bias_trim_both | 0.98 to 1.02 | 1 | 1 | 1 | 1 | schematic |
+| npath_return_path | at most 60 ohm | 46.17 |  |  |  | extracted core |
 | hold_release | at most 0 | 0 | 0 | 0 | 0 | extracted core |
-| nf_channel_edge | at most 8 dB (stretch) | 8.527 | 11.64 | 7.038 | 8.251 | schematic, mixer extracted |
-| model_gain | at least 18 dB | 26.06 |  |  |  | model |
+| nf_channel_edge | at most 8 dB (stretch) | 9.131 | 11.49 | 7.61 | 8.772 | schematic, LNA and mixer extracted |
+| sar_bench_verilator | at most 0 | 0 |  |  |  | RTL in Verilator |
+| model_gain | at least 18 dB | 26.99 |  |  |  | model |
 <!-- end of results table -->
+
+## Integration
+
+The figures here come from the same run as the table above.
+
+| Item | tt_1v20_27C | ss_1v08_85C | ff_1v32_m40C | ss_1v08_m40C |
+|---|---|---|---|---|
+| Zin at RFIN, 863 MHz, ohm | 56.9 - j17.5 | 53.2 - j13.7 | 52.3 - j13.3 | 65.5 - j18.6 |
+| Zin at RFIN, 928 MHz, ohm | 56.0 - j18.8 | 50.9 - j17.7 | 53.1 - j13.9 | 61.0 - j24.2 |
+| S11 with the 100 pF DC block, 863 / 928 MHz, dB | -14.4 / -14.1 | -16.4 / -14.5 | -16.6 / -16.3 | -13.2 / -12.1 |
+| Supply power, LO running at 928 MHz, mW | 11.51 | 11.15 | 13.94 | 6.36 |
+| Supply power with RST_N low and CLK2X running, mW | 4.56 | 4.37 | 5.65 | 2.65 |
+| CLK2X input, charge of a rising edge over VDD, fF | 20.5 | 19.1 | 21.5 | 19.3 |
+
+- Zin and S11 are read from the cg run's RFIN phasor and the 50 ohm source's current, with the
+  mixer and both amplifiers attached and the LO running. The LNA biases RFIN at 0.51 V (model
+  bench, tt), so the board needs a DC block. The benches use 100 pF.
+- CLK2X is expected rail to rail from a 50 ohm source with edges of about 30 ps and 50% duty. The
+  splitter's duty error moves the I and Q pulse widths, and its skew the I/Q phase.
+- CALCLK and RST_N go to the calibration logic only. With RST_N low, HOLD holds the four phases
+  high and the LNA is off, but CLK2X still drives the splitter, which is most of the reset power.
+- The LNA is 5.8 mW of the 11.5 mW at tt (power by block below).
 
 ## Power by block
 
-From `make power-blocks` on commit 05616d1 (doc/records/power_blocks.md), at tt_1v20_27C with the
-LO at 928 MHz, phase_gen and the mixer extracted. Each block has its own supply source in a copy of
-the power deck, and the total equals the power row.
+From `make power-blocks` on commit a68230d (doc/records/power_blocks.md), at tt_1v20_27C with the
+LO at 928 MHz, the LNA, phase_gen and the mixer extracted. Each block has its own supply source in a
+copy of the power deck, and the total equals the power row.
 
 | Block | Power, mW |
 |---|---|
 | bias | 0.087 |
-| lna | 5.582 |
-| phase_gen | 2.895 |
-| bb_amp I | 1.346 |
-| bb_amp Q | 1.346 |
+| lna | 5.829 |
+| phase_gen | 2.897 |
+| bb_amp I | 1.330 |
+| bb_amp Q | 1.330 |
 | cal_dac I | 0.000 |
 | cal_dac Q | 0.000 |
 | cal_mux | 0.000 |
 | comparator | 0.036 |
-| Total | 11.292 |
+| Total | 11.509 |
 
 cal_dac's bit currents are sunk from bb_amp's first-stage loads, so they are counted in bb_amp.
 
@@ -105,16 +144,19 @@ The plots are drawn by doc/plots.py from the records of the clean-clone run name
 the model's records in doc/records.
 
 Conversion gain at the two band edges at each corner (cg, extracted core). The gain changes by
-at most 0.13 dB across the band at any corner, while the corners spread it from 23.06 to 26.66 dB.
+at most 0.13 dB across the band at any corner, while the corners spread it from 24.62 to 27.41 dB.
+cg averages the last 100 ns of each phase step. In one-off fits of the same runs the settled gain
+at 928 MHz lies 0.02 to 0.43 dB higher (Design failures, "Stepped-tone figures read before the
+N-path had settled").
 
 ![Conversion gain over the band](img/gain_band.png)
 
-Gain against the offset of the tone from the LO, from the model at tt (`make model-response`),
-with the transistor figures at the LO (cg) and at 20 MHz (cg less rej) on it. The model puts the -3 dB offset at 2.76 MHz and gives 21.03 dB of
-rejection at 20 MHz, where rej gives 20.75 dB on the transistors. The model's settled gain at the LO
-is 26.35 dB, while the stepped tone of cg, averaged 150 to 250 ns after each step, reads 26.06 dB on
-the same model. The N-path has not quite settled by then, so the cg figures lie about 0.3 dB below
-the settled gain, on the model and on the transistors alike.
+Gain against the offset of the tone from the LO, from the model at tt (`make model-response` on
+commit bf50025, doc/records/model_response.md), with the transistor figures at the LO (cg) and at
+20 MHz (cg less rej) on it. The model puts the -3 dB offset at 2.86 MHz and gives 20.22 dB of
+rejection at 20 MHz, where rej gives 19.83 dB on the transistors. The model's settled gain at the
+LO is 26.96 dB, and its stepped tone read by the fit (model_gain) gives 26.99 dB. cg on the
+transistors averages its steps and reads 26.63 dB at tt, 0.09 dB below its own fit.
 
 ![Baseband response](img/baseband_response.png)
 
@@ -129,15 +171,16 @@ mismatch sample 1 at tt are shown at the switch gates.
 
 ![The four LO phases](img/lo_phases.png)
 
-The cg bench at tt and 928 MHz steps a 0.5 mV tone at the LO through 0, 90 and 180 degrees. The three
-settled outputs give the offset, the wanted part and the image part of I + jQ.
+The cg bench at tt and 928 MHz steps a 0.5 mV tone at the LO through 0, 90 and 180 degrees. The
+outputs averaged over the last 100 ns of each step give the offset, the wanted part and the image
+part of I + jQ.
 
 ![I and Q through the three phase steps](img/cg_steps.png)
 
 The cal bench runs leemix from reset with the LO held. After the two synchroniser clocks the I
 channel is searched from MSB to LSB, then Q, and DONE rises on the 15th CALCLK edge. The reception
-deck then starts held at the codes found and is released (HOLD low, LNA on, CLK2X running) 2 ns
-in, which is drawn here at DONE. The trace is mismatch sample 1 at tt.
+deck then starts held at the codes found, turns the LNA on at 2 ns and releases the LO (HOLD low,
+CLK2X running) at 27 ns, which is drawn here at DONE. The trace is mismatch sample 1 at tt.
 
 ![Calibration search, release and reception](img/calibration.png)
 
@@ -153,18 +196,29 @@ finds in reception, so this plot shows what the search and the DAC leave.
 The model and the way its parameters are measured are described in the note Real-number model. At
 every corner the model bench sets the parameters from block simulations and compares the model's
 conversion gain at 928 MHz with the cg deck on the transistors (row model_agreement in the table
-above). In the run named above the model read 0.26, 0.56, 0.34 and 0.58 dB above the
-transistors at tt_1v20_27C, ss_1v08_85C, ff_1v32_m40C and ss_1v08_m40C, against a limit of 1 dB,
-and its own gain at tt is 26.06 dB.
+above). Both sides read two phase steps, 0 and 180 degrees, each from the checked one-pole fit. In
+the run named above the model read 0.25, 0.52, 0.29 and 0.57 dB above the transistors at
+tt_1v20_27C, ss_1v08_85C, ff_1v32_m40C and ss_1v08_m40C, against a limit of 1 dB, and its own gain
+at tt (three steps, fitted) is 26.99 dB. At the pins the model limits its outputs at the
+amplifier's measured swing (0.60 V differential at tt), holds the LNA's compression at its peak,
+takes RFIN about RFIN_DC (0.511 V at tt) and stops a simulation whose supply is out of range.
 
 ## Calibration logic
 
 cal_sar is checked by sar_bench around the model (offsets of both signs up to 1.5 times the DAC's
-range, comparator offsets, RST_N released at seven CALCLK phases), by sar_reset in Icarus, and
+range, comparator offsets, RST_N released at seven CALCLK phases) in Icarus and in Verilator, by
+sar_reset in Icarus, and
 by the stock OpenROAD flow for ihp-sg13g2 at its slow and fast corners with a 5% derate
 (flow/cal_sar). Their figures are the logic rows of the table above.
 
 ## Layout
+
+lna, 7,726 um2 in LVS. IN enters at the left under CA, the PMOS sits above the NMOS in the middle,
+each in its own guard ring, Rf beside them, and the two Cc units lead to OUT at the right. It
+extracts as 40 MOS instances. Alone with a 125 ohm load standing for the mixer, its S11 is -12.7 dB
+at tt, -10.6 dB at ss_1v08_m40C and -14.2 dB at ff_1v32_m40C (its own configuration, same run).
+
+![lna layout](img/lna_layout.png)
 
 phase_gen, 125 x 49 um (6075 um2 in LVS). The splitter is in the bottom row pair, the pulse gates and the divider
 latches in the middle, and the four drivers at the top, with the LO outputs leaving upwards on equal
@@ -176,3 +230,13 @@ mixer, 389 x 512 um. The four switches sit at the bottom centre, and the array o
 capacitors) above them, I on the left and Q on the right.
 
 ![mixer layout](img/mixer_layout.png)
+
+bb_amp, 83,870 um2 in LVS. The PMOS rows (second-stage loads and tails, the CMFB pair, then the
+input pair in three 40-finger rows) sit over the NMOS rows and the resistors, with the MIM
+capacitors in mirrored columns on both sides. The input pair and the loads alternate A B B A with
+dummies at the row ends. The cell passes its own configuration (open-loop gain 41.2 dB at tt,
+41.8 dB at ss_1v08_m40C and 42.7 dB at ff_1v32_m40C, extracted, in the clean-clone run named
+above), but the chain simulates its schematic, because its 298 extracted MOS instances would take
+the chain past 600.
+
+![bb_amp layout](img/bb_amp_layout.png)
