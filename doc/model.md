@@ -11,15 +11,15 @@ sar_bench passes in both.
 | Pin | Behaviour in the model |
 |---|---|
 | VDD, VSS | Read while RST_N is high. VDD outside 1.08 to 1.32 V or VSS more than 1 mV from 0 stops the simulation with `$fatal`. |
-| RFIN | The pin voltage, biased by the LNA itself at RFIN_DC (0.637 V at tt). The LNA sees RFIN - RFIN_DC. |
+| RFIN | The pin voltage, biased by the LNA itself at RFIN_DC (0.511 V at tt for the resized LNA). The LNA sees RFIN - RFIN_DC. |
 | CLK2X | Each edge starts the next quarter of the LO period. The switches stay as they are while it is still. |
 | RST_N | Low holds cal_sar in reset, the LO in HOLD and the LNA off. |
 | BIAS1, BIAS0 | Ignored. |
 | OUTIP, OUTIN, OUTQP, OUTQN | VCM +/- half the differential output, limited to SWING_RATIO x VDD differential and clamped to VSS..VDD. Updated at every event and every TICK (0.5 ns). |
 | CAL_DONE | From cal_sar, 15 CALCLK cycles after RST_N rises. |
 
-A testbench drives RFIN as an absolute voltage, for example `0.6375 + a*cos(w t)`. Left at 0 V, the
-pin sits 0.64 V below its bias, the LNA input is far beyond its limit and the gain is lost, so the
+A testbench drives RFIN as an absolute voltage, for example `0.5113 + a*cos(w t)`. Left at 0 V, the
+pin sits 0.51 V below its bias, the LNA input is far beyond its limit and the gain is lost, so the
 model warns once when the LNA turns on with RFIN more than 0.25 V from RFIN_DC. A logic 1 on a real
 port reads 1.0 V, so a supply tied to 1'b1 is refused as soon as RST_N rises.
 
@@ -75,18 +75,21 @@ The defaults in the model are from the model_gain bench at tt_1v20_27C on the sc
 mixer extracted. The column below is from `signoff sim signoff/leemix.toml model_gain --corner
 tt_1v20_27C` on a copy of commit 5815045 with the changes to the model (run
 build/work/model/snap_gain), which gave the same LNA, mixer and amplifier figures as the defaults.
-tests/cases/model_params_tt.svh holds that parameter file.
+tests/cases/model_params_tt.svh holds that parameter file. The LNA was resized after that run (a
+wider NMOS and Rf of about 420 ohm, for the input match), so the last column gives the parameters
+that the model_gain bench measured at tt in the clean-clone run of eefed57 (its model_params.svh). The model's defaults
+are still those of the first column.
 
-| Parameter | Block simulation | tt_1v20_27C |
-|---|---|---|
-| LNA_GAIN, LNA_ROUT, LNA_COUT | lna with the 50 ohm source and its DC block, output over pin voltage at the LO open and into 100 ohm; the output impedance taken as R parallel C | 9.83, 158 ohm, 0.376 pF |
-| LNA_A3 | the same, fundamental gain at 10 mV and 100 mV of source amplitude | -69.0 per V^2 |
-| RFIN_DC | the same, operating point of the LNA input behind the DC block | 0.637 V |
-| RSW | mixer switch on, 100 uA at 0.3 VDD, the other baseband nodes held at 0.3 VDD through 1 Mohm | 27.1 ohm |
-| CBB, CSHUNT | mixer with the switches off, AC currents of one driven node with its partner held | 81.4 pF, 20.7 pF |
-| R1, AMP_GAIN, AMP_POLE, VCM_RATIO | bb_amp with the bias and the DAC, driven at its inputs from a source, AC from 1 kHz to 1 GHz | 514 ohm, 3.11, 14.6 MHz, 0.30 |
-| SWING_RATIO | the same, DC sweep of the differential input over +/- 1 V; the smaller of the two peaks of the differential output, over VDD | 0.505 (0.606 V) |
-| DAC_LSB, OFFSET_I, OFFSET_Q | bb_amp, cal_dac and the mixer with HOLD high, operating points at codes 0, 32 and 63, referred to the input through 1 + A R1 / (R1 + R_sw) | -0.142 mV, 9.5 uV |
+| Parameter | Block simulation | tt_1v20_27C, snap_gain | tt_1v20_27C, eefed57 |
+|---|---|---|---|
+| LNA_GAIN, LNA_ROUT, LNA_COUT | lna with the 50 ohm source and its DC block, output over pin voltage at the LO open and into 100 ohm; the output impedance taken as R parallel C | 9.83, 158 ohm, 0.376 pF | 10.98, 145 ohm, 0.802 pF |
+| LNA_A3 | the same, fundamental gain at 10 mV and 100 mV of source amplitude | -69.0 per V^2 | -42.8 per V^2 |
+| RFIN_DC | the same, operating point of the LNA input behind the DC block | 0.637 V | 0.511 V |
+| RSW | mixer switch on, 100 uA at 0.3 VDD, the other baseband nodes held at 0.3 VDD through 1 Mohm | 27.1 ohm | 27.1 ohm |
+| CBB, CSHUNT | mixer with the switches off, AC currents of one driven node with its partner held | 81.4 pF, 20.7 pF | 81.4 pF, 20.7 pF |
+| R1, AMP_GAIN, AMP_POLE, VCM_RATIO | bb_amp with the bias and the DAC, driven at its inputs from a source, AC from 1 kHz to 1 GHz | 514 ohm, 3.11, 14.6 MHz, 0.30 | 514 ohm, 3.11, 14.6 MHz, 0.30 |
+| SWING_RATIO | the same, DC sweep of the differential input over +/- 1 V; the smaller of the two peaks of the differential output, over VDD | 0.505 (0.606 V) | 0.497 (0.596 V) |
+| DAC_LSB, OFFSET_I, OFFSET_Q | bb_amp, cal_dac and the mixer with HOLD high, operating points at codes 0, 32 and 63, referred to the input through 1 + A R1 / (R1 + R_sw) | -0.142 mV, 9.5 uV | -0.142 mV, 9.3 uV |
 
 KNEE (0.8) is fixed in the model. Over the swing sweep of that run the model's limit stays within
 13 mV of the transistors' differential output up to its peak (0.583 V against 0.570 V at 0.2 V of
@@ -101,26 +104,29 @@ gmin and source stepping and ngspice took a transient one without saying so in i
 
 ## Agreement
 
-The model bench then runs the model's calibration and the tone at the LO stepped through 0, 90 and
-180 degrees, as in cg, and the cg deck on rx_analog at the same corner with phase_gen and mixer
-extracted. Both gains come from the same step solver (meas/gain.py). The difference is the row
+The model bench then runs the model's calibration and the tone at the LO stepped from 0 to 180
+degrees, and the cg deck on rx_analog at the same corner with the LNA, phase_gen and mixer
+extracted, cut to the same two steps. Both gains come from the same step solver (meas/gain.py). The difference is the row
 model_agreement, at every corner, and the model's own gain at tt is a row of the project
 (model_gain). The datasheet lists both for the final run.
 
-With RFIN driven as the pin voltage about RFIN_DC the model's gain at tt is 26.06 dB (snap_gain),
-as it was before the change when RFIN was taken about zero. The model bench on the same copy gives
-26.06 dB for the model and 25.80 dB for the transistors at tt, so model_agreement reads +0.26 dB
-(`signoff sim signoff/leemix.toml model --corner tt_1v20_27C`, run build/work/model/snap_agree).
-The other corners were not rerun after the change.
+With RFIN driven as the pin voltage about RFIN_DC the model's gain at tt was 26.06 dB (snap_gain,
+the first LNA), as it was before the change when RFIN was taken about zero.
+
+Both sides now read their gain from two phase steps, 0 and 180 degrees, each from the checked
+one-pole fit (meas/settle.py), and the transistor run ends at 550 ns. In the clean-clone run of
+eefed57 the model reads 0.25, 0.52, 0.29 and 0.57 dB above the transistors at tt_1v20_27C,
+ss_1v08_85C, ff_1v32_m40C and ss_1v08_m40C (26.99 against 26.77 dB at tt), and the model's own
+gain at tt from three fitted steps is 26.99 dB.
 
 The planted LNA fault (feedback resistor at a fifth of its value) moves the model's own gain from
-26.1 to 21.3 dB at tt in one-off model_gain runs on a patched copy. That still meets the 18 dB of model_gain,
+26.99 to 21.93 dB at tt in one-off model_gain runs on a clean and a patched copy of the resized LNA. That still meets the 18 dB of model_gain,
 so the fault entry aimed at that row is a listed miss in signoff/pending, and noise_figure is what
 catches the fault.
 
 Without LNA_COUT the model read 0.97 dB above the transistors at tt in a one-off run of the model
 bench (Design failures, "Model read 1 dB above the transistors"). With it the clean-clone run of
-6b5c4ed gives 0.26 dB at tt and at most 0.58 dB at the other corners, because the capacitance at the
+eefed57 gives 0.25 dB at tt and at most 0.57 dB at the other corners, because the capacitance at the
 RF node carries charge from one path into the next at each quarter.
 
 ## Large signals
