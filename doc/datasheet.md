@@ -32,7 +32,7 @@ periodic noise analysis.
 | Temperature | -40 to 85 C |
 | LO frequency | 863 to 928 MHz |
 | Corners signed off | tt_1v20_27C, ss_1v08_85C (low resistors), ff_1v32_m40C, ss_1v08_m40C (high resistors) |
-| Crossings checked | seven, in signoff/crossings.toml and the note Crossing corners |
+| Crossings checked | seven, in signoff/crossings.toml (the note Crossing corners predates this round and is superseded) |
 
 ## Results at every corner
 
