@@ -36,7 +36,7 @@ Then two commands cover normal use:
 
 | Command | What it does |
 |---|---|
-| `make rx` | The main job at tt_1v20_27C (CORNER=... for another): reset, calibration by cal_sar, release and the stepped tone on the whole IP. It takes about 17 minutes on one core, reports the simulated time every half minute, and ends with the conversion gain and a plot of I and Q in build/rx/rx.png |
+| `make rx` | The main job at tt_1v20_27C (CORNER=... for another): reset, calibration by cal_sar, release and the stepped tone on the whole IP. It took 16 minutes on one core at tt in a one-off run on a fresh clone of 3480038. It reports the simulated time every half minute and ends with the conversion gain and a plot of I and Q in build/rx/rx.png |
 | `make test` | What CI runs: builds everything (netlists, the logic and the GDS of the drawn cells), checks the generated schematics against their device lists, runs the measurement tests and `signoff run` on each configuration in signoff/ side by side, about 55 minutes on 8 cores |
 
 The Makefile names a missing PDK_ROOT, tool or Python module in one line before it starts.

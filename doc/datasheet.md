@@ -115,7 +115,7 @@ The figures here come from the same run as the table above.
   splitter's duty error moves the I and Q pulse widths, and its skew the I/Q phase.
 - CALCLK and RST_N go to the calibration logic only. With RST_N low, HOLD holds the four phases
   high and the LNA is off, but CLK2X still drives the splitter, which is most of the reset power.
-- The LNA is 5.8 mW of the 11.5 mW at tt (power by block below).
+- The LNA takes 5.8 mW of the 11.5 mW at tt (power by block below).
 
 ## Power by block
 
@@ -185,7 +185,8 @@ CLK2X running) at 27 ns, which is drawn here at DONE. The trace is mismatch samp
 ![Calibration search, release and reception](img/calibration.png)
 
 The offset left by the calibration in reception, over 1,000 random offsets on the model at tt
-(`make model-calibration`, doc/records/model_calibration.md). Mean plus 3 sigma is 1.63 mV on I and 1.80 mV on Q. The model
+(`make model-calibration` on commit 05616d1, doc/records/model_calibration.md, with the model and
+the LNA before this round's changes). Mean plus 3 sigma is 1.63 mV on I and 1.80 mV on Q. The model
 has no offset from the running LO, which on the transistors is the larger part of what the cal bench
 finds in reception, so this plot shows what the search and the DAC leave.
 
