@@ -185,8 +185,9 @@ CLK2X running) at 27 ns, which is drawn here at DONE. The trace is mismatch samp
 ![Calibration search, release and reception](img/calibration.png)
 
 The offset left by the calibration in reception, over 1,000 random offsets on the model at tt
-(`make model-calibration` on commit 05616d1, doc/records/model_calibration.md, with the model and
-the LNA before this round's changes). Mean plus 3 sigma is 1.63 mV on I and 1.80 mV on Q. The model
+(`make model-calibration` on commit bf50025, doc/records/model_calibration.md, with the parameters
+of the resized LNA). Mean plus 3 sigma is 1.70 mV on I and 1.98 mV on Q, and every run raised DONE
+on clock 15. The model
 has no offset from the running LO, which on the transistors is the larger part of what the cal bench
 finds in reception, so this plot shows what the search and the DAC leave.
 
