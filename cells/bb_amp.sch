@@ -107,19 +107,19 @@ N 760 -40 660 -40 {}
 N 560 20 660 20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MLF1 l=4u w=45u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 100 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {fixed load 122 uA,\ndegenerated for low\nnoise and matching} 445 105 0 0 0.2 0.2 {}
+T {fixed load 72 uA,\ndegenerated for low\nnoise and matching} 445 105 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 100 0 1 {name=l14 sig_type=std_logic lab=VBN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=MLC1 l=2u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=MLC1 l=2.25u w=33.6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 100 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {CMFB-controlled load 80 uA,\na third of the branch, so the\nloop absorbs the spread of\nthe bias currents over corners} 565 105 0 0 0.2 0.2 {}
+T {CMFB-controlled load 110 uA,\n3/5 of the branch, so the\nloop absorbs the spread of\nthe bias currents over corners,\n2.25u long: flicker traded\nagainst the CM loop's CMC pole} 565 105 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 100 0 1 {name=l16 sig_type=std_logic lab=CMC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=MLF2 l=4u w=45u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 100 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {fixed load 122 uA} 685 105 0 0 0.2 0.2 {}
+T {fixed load 72 uA} 685 105 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 100 0 1 {name=l18 sig_type=std_logic lab=VBN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 0 {name=MLC2 l=2u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 0 {name=MLC2 l=2.25u w=33.6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 100 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {CMFB-controlled\nload 80 uA} 805 105 0 0 0.2 0.2 {}
+T {CMFB-controlled\nload 110 uA} 805 105 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 100 0 1 {name=l20 sig_type=std_logic lab=CMC}
 N 540 70 540 40 {}
 N 540 40 420 40 {}
@@ -153,15 +153,15 @@ N 1000 -170 1000 -140 {}
 N 900 -140 900 40 {}
 N 900 40 900 70 {}
 C {lab_pin.sym} 1000 -140 0 0 {name=l29 sig_type=std_logic lab=VBN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=MBN l=4u w=8.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=MBN l=4u w=11.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 100 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {fixed-load bias diode, 20 uA,\n1:7.6 with MLF, trimmed for\n35 uA in MLC at tt} 925 105 0 0 0.2 0.2 {}
+T {fixed-load bias diode, 20 uA,\nMLF and RLP scaled by 1/4, so VBN\nstays low enough for the replicas\nto saturate at ff 1.08 V 85 C} 925 105 0 0 0.2 0.2 {}
 N 860 100 860 40 {}
 N 860 40 900 40 {}
 N 900 130 900 170 {}
 C {lab_pin.sym} 900 170 0 1 {name=l31 sig_type=std_logic lab=SB}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RB w=0.5u l=11u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {7.6 x RLP} 920 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RB w=0.5u l=6.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {4 x RLP} 920 230 0 0 0.2 0.2 {}
 N 900 230 900 400 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -330 0 0 {name=MO1 l=1u w=215u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l32 sig_type=std_logic lab=VDD}
@@ -171,10 +171,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -330 0 0 {name=MO2 l=1u w=215u ng=20 m=1 mod
 C {lab_pin.sym} 1520 -330 0 0 {name=l34 sig_type=std_logic lab=VDD}
 T {second-stage\nload 215 uA} 1545 -325 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 -330 0 1 {name=l35 sig_type=std_logic lab=IB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MN1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MN1 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 100 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {second stage\n215 uA} 1245 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage 215 uA,\nwide for gm, which MLC's\nlarger current takes from\nthe gain, and for the\nloops' second pole} 1245 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN2 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 100 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {second stage\n215 uA} 1545 105 0 0 0.2 0.2 {}
 N 420 0 1040 0 {}
@@ -244,13 +244,13 @@ C {lab_pin.sym} 2040 -50 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {CPOP, CPON: output wiring} 1960 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1720 -40 0 0 {name=RSP w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {} 1740 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1660 -40 0 0 {name=CSP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1660 -40 0 0 {name=CSP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 T {} 1680 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 -40 0 0 {name=RSN w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {} 1820 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1860 -40 0 0 {name=CSN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1860 -40 0 0 {name=CSN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 T {} 1880 -15 0 0 0.2 0.2 {}
-T {RSP, RSN: CM sense 20 kohm\nCSP, CSN: feedforward,\ncancels the sense pole} 1890 -60 0 0 0.2 0.2 {}
+T {RSP, RSN: CM sense 20 kohm\nCSP, CSN: feedforward,\ncancels the sense pole,\n1 pF for the CM loop's margin} 1890 -60 0 0 0.2 0.2 {}
 N 1660 -240 1660 -70 {}
 N 1720 -240 1720 -70 {}
 N 1800 -120 1800 -70 {}
@@ -264,13 +264,13 @@ N 1620 180 1680 180 {}
 C {lab_pin.sym} 1620 -10 0 1 {name=l42 sig_type=std_logic lab=CMS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 60 0 0 {name=MCT l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 60 0 0 {name=l43 sig_type=std_logic lab=VDD}
-T {CMFB tail 160 uA, twice the\ncontrolled load, range 0 to 160 uA} 1845 65 0 0 0.2 0.2 {}
+T {CMFB tail 160 uA, MLC\nrange 0 to 240 uA} 1845 65 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 30 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 60 0 1 {name=l45 sig_type=std_logic lab=IB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 180 0 0 {name=MC2 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 180 0 0 {name=MC2 l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 180 0 0 {name=l46 sig_type=std_logic lab=CTAIL}
-T {CMFB pair,\nsense side} 1745 185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 180 0 0 {name=MC1 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CMFB pair, sense side,\nshort for little load on CMS,\nW/L 80 keeps the CM loop's\nphase margin with MLC 1.5x} 1745 185 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 180 0 0 {name=MC1 l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 180 0 0 {name=l47 sig_type=std_logic lab=CTAIL}
 T {CMFB pair,\nreference side} 1985 185 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 180 0 1 {name=l48 sig_type=std_logic lab=VCM}
@@ -280,10 +280,10 @@ N 1820 120 1960 120 {}
 N 1960 120 1960 150 {}
 N 1820 90 1820 120 {}
 C {lab_pin.sym} 1820 120 0 0 {name=l49 sig_type=std_logic lab=CTAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MD2 l=2u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MD2 l=2.25u w=22.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 300 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {CMFB diode,\n1:1 into MLC} 1745 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 300 0 0 {name=MD1 l=2u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB diode, 1:1.5 into\nMLC, equal finger widths\nso the ratio holds\nover corners} 1745 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 300 0 0 {name=MD1 l=2.25u w=22.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 300 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {CMFB dump diode,\na copy of MD2} 1985 305 0 0 0.2 0.2 {}
 N 1720 210 1720 240 {}

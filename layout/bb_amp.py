@@ -220,10 +220,10 @@ cursor = vdd_bottom - 5.0
 
 # CTAIL well: CMFB pair
 ctail_top = cursor
-y = start_row(10.0, 4)
+y = start_row(4.0, 4)
 strips, owners = alternating(20, "CMD", "CMC", "CTAIL")
 gates = ["VCM" if owner == "CMD" else "CMS" for owner in owners]
-s, g = row("pmos", 1.0, y, [(-width_of(20, 1.0) / 2, strips, gates)], [10.0])
+s, g = row("pmos", 0.5, y, [(-width_of(20, 0.5) / 2, strips, gates)], [4.0])
 low, _ = wire_row(s, g, y, ["CTAIL", "CMD", "CMC"], ["VCM", "CMS"])
 ctail_bottom = low - 1.0
 rings.append(("ntap1", "CTAIL", ctail_bottom, ctail_top, []))
@@ -253,11 +253,11 @@ cursor = tail_bottom - 5.0
 
 # NMOS: second stage and fixed-load bias, fixed loads, CMFB loads and diodes
 nmos_top = cursor
-y = start_row(4.2, 6)
+y = start_row(8.0, 6)
 strips, owners = alternating(8, "OUTN", "OUTP", "VSS")
 gates = ["TRIMP" if owner == "OUTN" else "TRIMN" for owner in owners]
-s1, g1 = row("nmos", 0.5, y, [(-width_of(8, 0.5) / 2, strips, gates)], [4.0])
-s2, g2 = row("nmos", 4.0, y, [(-width_of(8, 0.5) / 2 - 4.0 - width_of(2, 4.0), ["SB", "VBN", "SB"], ["VBN", "VBN"])], [4.2])
+s1, g1 = row("nmos", 0.5, y, [(-width_of(8, 0.5) / 2, strips, gates)], [8.0])
+s2, g2 = row("nmos", 4.0, y, [(-width_of(8, 0.5) / 2 - 4.0 - width_of(2, 4.0), ["SB", "VBN", "SB"], ["VBN", "VBN"])], [5.7])
 low, _ = wire_row(s1 + s2, g1 + g2, y, ["VSS", "OUTN", "OUTP", "SB", "VBN"], ["TRIMP", "TRIMN", "VBN"])
 cursor = low - 1.0
 
@@ -275,17 +275,17 @@ s, g = row("nmos", 4.0, y, islands, [7.5] * 5)
 low, _ = wire_row(s, g, y, ["VSS", "SLP", "SLN", "TRIMP", "TRIMN"], ["VBN"])
 cursor = low - 1.0
 
-y = start_row(7.5, 5)
-group = 2 * width_of(1, 2.0) + width_of(8, 2.0) + 1.2
-x = -(2 * group + 2.0) / 2
+y = start_row(5.6, 5)
+groups = (("TRIMP", "TRIMN", 12), ("CMD", "CMC", 8))
+x = -(sum(2 * width_of(1, 2.25) + width_of(count, 2.25) + 1.2 for _, _, count in groups) + 2.0) / 2
 islands = []
-for first, second in (("TRIMP", "TRIMN"), ("CMD", "CMC")):
-    strips, owners = alternating(8, first, second, "VSS")
-    gates = owners if first == "CMD" else ["CMC"] * 8
-    islands += [(x, ["VSS", "VSS"], [None]), (x + width_of(1, 2.0) + 0.6, strips, gates),
-                (x + width_of(1, 2.0) + width_of(8, 2.0) + 1.2, ["VSS", "VSS"], [None])]
-    x += group + 2.0
-s, g = row("nmos", 2.0, y, islands, [7.5] * 6)
+for first, second, count in groups:
+    strips, owners = alternating(count, first, second, "VSS")
+    gates = owners if first == "CMD" else ["CMC"] * count
+    islands += [(x, ["VSS", "VSS"], [None]), (x + width_of(1, 2.25) + 0.6, strips, gates),
+                (x + width_of(1, 2.25) + width_of(count, 2.25) + 1.2, ["VSS", "VSS"], [None])]
+    x += 2 * width_of(1, 2.25) + width_of(count, 2.25) + 1.2 + 2.0
+s, g = row("nmos", 2.25, y, islands, [5.6] * 6)
 low, _ = wire_row(s, g, y, ["VSS", "TRIMP", "TRIMN", "CMD", "CMC"], ["CMC", "CMD"])
 nmos_bottom = low - 1.0
 rings.append(("ptap1", "VSS", nmos_bottom, nmos_top, []))
@@ -310,7 +310,7 @@ for tap, net, bottom, top_y, inner in rings:
 # bottoms down to the tracks below. The load resistors are split in two halves each and
 # placed A B B A.
 RESISTORS = [
-    ("RB", 0.5, 11.0, "SB", "VSS"), ("RSP", 0.5, 38.0, "OUTP", "CMS"), ("RFP", 2.0, 12.2, "OUTP", "SUMP"),
+    ("RB", 0.5, 6.8, "SB", "VSS"), ("RSP", 0.5, 38.0, "OUTP", "CMS"), ("RFP", 2.0, 12.2, "OUTP", "SUMP"),
     ("R1P", 2.0, 3.6, "INP", "SUMP"), ("RZ1", 2.0, 4.0, "TRIMP", "ZP"),
     ("RLP", 1.0, 6.8, "SLP", "VSS"), ("RLN", 1.0, 6.8, "SLN", "VSS"), ("RLN", 1.0, 6.8, "SLN", "VSS"),
     ("RLP", 1.0, 6.8, "SLP", "VSS"),
@@ -350,7 +350,7 @@ for net, ty in list(upper_y.items()) + list(lower_y.items()):
 # Miller, feedback and sense capacitors in a column on each side, the right one mirrored.
 # Bottom plates (Metal5) reach their column on Metal5, top plates on TopMetal1 and a via down.
 CAPS = [("CFP", 64.0, "OUTP", "SUMP", "CFN", "OUTN", "SUMN"), ("CC1", 40.0, "ZP", "OUTN", "CC2", "ZN", "OUTP"),
-        ("CSP", 20.0, "OUTP", "CMS", "CSN", "OUTN", "CMS")]
+        ("CSP", 26.0, "OUTP", "CMS", "CSN", "OUTN", "CMS")]
 CAP_X = CORE + max(len(LEFT), len(RIGHT)) * COLUMN + 10.0
 RISER = {"ZP": -(CORE + len(LEFT) * COLUMN + 4.0), "ZN": CORE + len(RIGHT) * COLUMN + 4.0}
 
