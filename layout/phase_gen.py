@@ -22,7 +22,8 @@ HALF = 0.145         # half of a via landing
 STUB = 0.1           # half width of a stub between its landings
 TRACK = 0.2          # signal track width
 GAP = 0.36           # between tracks
-ROW = 2.5            # tallest finger
+ROW_N = 2.5          # tallest NMOS finger
+ROW_P = 4.0          # tallest PMOS finger
 RAIL = 0.6           # supply rail along each row
 SUPPLIES = ("VDD", "VSS")
 
@@ -118,9 +119,9 @@ ROWS = {
            ["@out270", "TAP"] + driver("270", "p")[::-1] + ["TAP"] + driver("90", "p") + ["TAP", "@out90"]),
 }
 
-# Each LO chain and the port its output is labelled with. The right half of the gates and drivers
-# mirrors the left, so LO90 mirrors LO0 and LO270 mirrors LO180.
-PHASES = [("0", "LO0"), ("90", "LO90"), ("180", "LO180"), ("270", "LO270")]
+# The LO chains. The right half of the gates and drivers mirrors the left, so LO90 mirrors LO0 and
+# LO270 mirrors LO180.
+PHASES = ["0", "90", "180", "270"]
 
 
 # PLACEMENT
@@ -440,12 +441,12 @@ def land(drawing, nmos, x, y, track, pad):
 
 def main(path):
     placed, columns = floorplan()
-    outputs = {f"out{phase}": phase for phase, _ in PHASES}
+    outputs = {f"out{phase}": phase for phase in PHASES}
 
     # Nets that stay within one row (series nodes, the gate stacks) land on a small channel on
     # the row's outer side, which keeps the middle channel, and every stub across it, short.
     groups = groups_of(placed)
-    leaving = set(columns) | {DEVICES[f"MND{phase}3"].drain for phase, _ in PHASES} | set(SUPPLIES)
+    leaving = set(columns) | {DEVICES[f"MND{phase}3"].drain for phase in PHASES} | set(SUPPLIES)
     sides = {}
     for group in groups:
         for net, _, kind in group.landings():
@@ -499,9 +500,9 @@ def main(path):
     y = 0.0
     for channel in (1, 2, 3):
         rails[f"n{channel}"] = y + 0.3
-        row_y[f"n{channel}"] = stack(f"n{channel}", y + 0.3 + RAIL / 2 + 0.5) + 0.3 + ROW
+        row_y[f"n{channel}"] = stack(f"n{channel}", y + 0.3 + RAIL / 2 + 0.5) + 0.3 + ROW_N
         row_y[f"p{channel}"] = stack(channel, row_y[f"n{channel}"] + 0.82) + 1.0
-        rails[f"p{channel}"] = stack(f"p{channel}", row_y[f"p{channel}"] + ROW + 0.5) + RAIL / 2
+        rails[f"p{channel}"] = stack(f"p{channel}", row_y[f"p{channel}"] + ROW_P + 0.5) + RAIL / 2
         y = rails[f"p{channel}"] + 1.3
     top_edge = y
 
@@ -518,7 +519,7 @@ def main(path):
     for row in ("p1", "p2", "p3"):
         spans = [(x, x + item_width(item)) for item, where, x, _ in placed if where == row]
         drawing.box("NWell", min(spans)[0] - 0.6, row_y[row] - 0.6, max(end for _, end in spans) + 0.6,
-                    row_y[row] + ROW + 0.6)
+                    row_y[row] + ROW_P + 0.6)
 
     # supply rails and spines
     supply = {"n": "VSS", "p": "VDD"}
@@ -556,10 +557,12 @@ def main(path):
                     drawing.box("Metal4", x, high - HALF, stub, high + HALF)
 
     # LO outputs on Metal5 to the top edge, each between two VSS shields of the same length
-    for phase, port in PHASES:
+    # each output is labelled with the net its driver's drain is given in the device list
+    for phase in PHASES:
         row, x = columns[f"out{phase}"]
         channel = int(row[1])
-        for net, wire in ((DEVICES[f"MND{phase}3"].drain, x), ("VSS", x - 1.0), ("VSS", x + 1.0)):
+        port = DEVICES[f"MND{phase}3"].drain
+        for net, wire in ((port, x), ("VSS", x - 1.0), ("VSS", x + 1.0)):
             ty = track_y[(channel, net)]
             drawing.via_stack(wire, ty, 3, 5)
             drawing.box("Metal5", wire - 0.2, ty - HALF, wire + 0.2, top_edge)

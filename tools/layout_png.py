@@ -44,7 +44,8 @@ def main(argv=None):
     ruler.style = lay.Annotation.StyleRuler
     ruler.fmt = f"{length:g} um"
     view.insert_annotation(ruler)
-    frame = db.DBox(box.left, box.bottom - below, box.right, box.top)
+    # room above the cell for the port labels on its top edge
+    frame = db.DBox(box.left, box.bottom - below, box.right, box.top + 0.03 * box.width())
 
     height = max(1, int(args.width * frame.height() / max(frame.width(), 1e-9)))
     view.resize(args.width, height)

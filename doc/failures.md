@@ -302,17 +302,67 @@ replaces says so in its first line. Runs named one-off were made during design a
   common-mode error of 71.6 mV with BIAS at 01, against at most 50 mV, and 82.8 mV with the
   resized LNA and bb_amp's new fingers in the clean-clone rehearsal run of d9ba0d2 (47.3 mV at
   code 00).
-- Cause: the bias current is 30% above nominal at that crossing and the code adds 13.5%. The
-  amplifiers' output common mode falls below VCM, and the CMFB pair is fully steered (CMS 83 mV
-  below VCM), so the controlled load is at the top of its range.
-- Not fixed yet: it stands in signoff/pending.
+- Cause: not the CMFB range as first thought. At that crossing and code the tail replicas MR1 and
+  MR2 sat in triode, with their drains at VBN only 75 mV below TAIL against a vdsat of 0.185 V, so
+  they delivered 1/26 of the pair current instead of 1/20. The fixed load's share of the branch
+  fell from 0.59 at tt to 0.44, and MLC had to sink 183 uA against the 132 uA that half of MCT
+  gives it. A low output common mode lowers TAIL and squeezes the replicas further. The CMFB pair
+  carried 68% of MCT, not all of it.
+- Fix: the fixed-load bias is scaled to 1:4 of MLF and RLP, so MLF carries 72 uA and VBN drops;
+  MLC carries 110 uA (3/5 of the branch) from a 1:1.5 CMFB mirror with equal 5.6u fingers, a range
+  of 0 to 240 uA; MN is doubled to give back the first-stage gain, and the CMFB pair is 40u/0.5u
+  with 26u x 26u feedforward capacitors for the CM loop's margin. One-off runs on the schematic:
+  at most 12.0 mV at every crossing and code, open-loop gain 43.2 to 44.4 dB extracted.
+- Attempts that failed on the way: the split alone cost 1.1 dB of open-loop gain; the wider range
+  with the old 100u/1u CMFB pair took pm_cm to 50 degrees; unequal MLC and MD finger widths spread
+  the error to +22 mV, because NMOS current per um depends on finger width; MLC and MD at 3u long
+  took pm_cm to 43 degrees; a 20u CMFB pair put MCT in triode at ss_1v08_85C.
 
 ## Pair spacing of the extracted phase generator at the slow, cold corner
 - Seen: phase_gen's configuration (phase bench, no mismatch) reads LO270 3.0 degrees (9 ps) late
   against LO90 at ss_1v08_m40C on the extracted layout, and 0.06 degree on the schematic. The
   gates' output nodes fall 104 ps (LO90) and 114 ps (LO270) after clkb rises on the extracted
-  layout, 80 ps for all four on the schematic. The splitter's worse edge is 8.2 ps (5.3 ps at tt).
-- Cause: not found. The extracted capacitances of the four gate nodes, drivers and outputs are
-  equal in pairs, clkb's edges repeat within 0.2 ps from period to period, and the latches settle
-  more than 100 ps before the clock edge.
-- Not fixed yet: pair_spacing and splitter_skew stand in signoff/pending.
+  layout, 80 ps for all four on the schematic.
+- Cause: the divider latches had not reached the rail when the gates' clock edge came. Each latch
+  closes on the edge at which its outputs are used, so only the 0.6u keeper finished the swing,
+  and on the extracted layout master and slave stood at 0.90 to 0.94 of VDD at the edge. Each
+  gate's level device then conducted a different amount. An earlier reading, that the latches
+  settle 100 ps before the edge, looked at the 50% crossing only.
+- Fix: the latch stacks and the divider clock drivers doubled. The rails reach 1.01 VDD before the
+  edge and the pair spacing reads 1.25 degrees at ss_1v08_m40C (one-off `signoff sim` of
+  signoff/phase_gen.toml, with the splitter and driver changes below).
+
+## I/Q phase error over mismatch at the slow, cold corner
+- Seen: iq_phase_error_cold read -2.89 degrees at mean - 3 sigma over 30 samples at ss_1v08_m40C
+  (sigma 0.88 degree against 0.42 at tt), final clean-clone run of eefed57.
+- Cause: half of the sigma was the splitter's mean skew (2.1 ps) and half the gates, drivers and
+  latches (2.0 ps). The kit draws L per instance with 2 nm sigma whatever the area, PMOS current
+  at 0.13u moves 1.5% per 2 nm at ss_1v08_m40C, and a 2u PMOS finger's threshold sigma of 4.3 mV
+  moves it by about as much. Extraction gives one instance per finger, so every finger averages.
+- Fix: the input inverter, both splitter paths and their cross-couplers, the gates' clock and level
+  devices and the first two driver stages doubled. Doubled with 2u fingers the extracted cell
+  held 363 devices and each phase run took 39 s against 22 s; PMOS fingers of up to 4u keep it at
+  269 devices and 23 s, for a sigma 10% above the 2u version (one-off runs, 30 samples each).
+- What each change bought, one-off runs at ss_1v08_m40C with 30 samples, sigma of the Q minus I
+  pulse centres: 2.63 ps as it was, 3.30 ps with the latches doubled alone, 1.34 ps with
+  everything doubled in 2u fingers, 1.44 ps in 4u fingers, 1.20 ps with the second driver stage
+  doubled too. At tt the same figure is 1.27 ps before and 0.96 ps after.
+- phase_gen's power at 928 MHz rose by 1.2 mW, to 12.74 mW for the chain at tt.
+
+## Splitter duty skew
+- Seen: clkb's high half was 6 to 13 ps longer than clk's low half (edge pairs +5.3/-1.1 ps at tt,
+  +8.1/-4.9 ps at ss_1v08_m40C, extracted, no mismatch), against the 1 ps budget of the splitter.
+- Cause: the always-on TG passes a falling edge more slowly and a rising edge faster than the true
+  path's first inverter, and the final cross-coupler at a quarter of the stage pulled the crossings
+  together only partly.
+- Attempts: the final cross-coupler doubled to half the stage (+1.6/-1.4 ps at tt, +4.1/-3.7 ps at
+  ss_1v08_m40C); the TG's NMOS 20% wider and PMOS 12% narrower, which moved both edges 5 to 6 ps
+  early instead of one against the other; the true path's first inverter with a stronger NMOS and
+  weaker PMOS, which met the budget at all three corners but made I pulses 24 to 47 ps narrower
+  than Q pulses, because it moved clk's own duty.
+- Fix: the complement path's last inverter 10% stronger NMOS and 6% weaker PMOS, which shortens
+  clkb's high half without moving clk, and its middle inverter at 98% of the true path's to match
+  the mean delay. Edge pairs read -0.7/+0.7 ps at tt, +0.5/-0.5 ps at ss_1v08_m40C and 0.0/0.0 ps
+  at ff_1v32_m40C, I pulses 1 to 8 ps wider than Q (one-off `signoff sim` of signoff/phase_gen.toml).
+  The match holds at these three corners only; the complement path still has a TG where the
+  true path has an inverter, so a corner that moves N against P would move the skew.
