@@ -21,7 +21,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOOPS := build/netlist/bb_amp_loop.spice build/netlist/lna_loop.spice
 
 .PHONY: all netlists rtl gds layout-images schematics check-schematics test check-meas signoff rx crossings trim-compare settle-records bias-cg \
-	model-params model-response model-calibration power-blocks clean
+	model-params model-response model-calibration power-blocks logic-loads hold-sweep clean
 
 all: netlists rtl gds
 
@@ -221,6 +221,29 @@ power-blocks: all
 	    --out build/power_blocks/run | tee build/power_blocks/run.log
 	$(PYTHON) tools/power_table.py build/power_blocks/run.log doc/records/power_blocks.md \
 	    --run "$(RECORD_COMMIT), at tt_1v20_27C and 928 MHz, the LNA, phase_gen and mixer extracted, the other blocks from their schematics."
+
+# LOGIC OUTPUTS
+# Charge that each logic input of rx_analog draws on its edges at tt, the drawn cells extracted. These
+# pin loads, plus the routes, are the wire loads of spice/leemix.spice and the flow's set_load.
+# Outside CI: one run of about 2 CPU minutes.
+logic-loads: all
+	@mkdir -p build/logic_loads
+	{ cat signoff/leemix.toml; printf '\n[[bench]]\nname = "logic_loads"\ndeck = "benches/logic_loads.sp"\n'; } \
+	    > build/logic_loads/leemix.toml
+	signoff sim build/logic_loads/leemix.toml logic_loads --corner tt_1v20_27C --out build/logic_loads/run \
+	    | tee build/logic_loads/run.log
+
+# The hold bench's HOLD release swept over one CLK2X period in 20 ps steps at ss_1v08_m40C and
+# ff_1v32_m40C, HOLD driven by its output buffer and route from spice/leemix.spice. Outside CI: six
+# runs of nine points, about 25 CPU minutes.
+hold-sweep: all
+	@mkdir -p build/hold_sweep doc/records
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas layout tools || echo ' with uncommitted changes')" > build/hold_sweep/commit.txt
+	$(PYTHON) tools/hold_sweep.py config build/hold_sweep > build/hold_sweep/benches.txt
+	signoff sim build/hold_sweep/leemix.toml $$(cat build/hold_sweep/benches.txt) --corner ss_1v08_m40C,ff_1v32_m40C \
+	    --at flo=928e6 -j 2 --out build/hold_sweep/run | tee build/hold_sweep/run.log
+	$(PYTHON) tools/hold_sweep.py report build/hold_sweep/run doc/records/hold_sweep.md \
+	    --run-note "From \`make hold-sweep\` on commit $$(cat build/hold_sweep/commit.txt), $$(date -u +%Y-%m-%d), at 928 MHz."
 
 clean:
 	rm -rf build spec

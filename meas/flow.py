@@ -31,6 +31,10 @@ close $out
 report_worst_slack -max -digits 4 >> {{{report}}}
 report_worst_slack -min -digits 4 >> {{{report}}}
 check_setup -verbose >> {{{report}}}
+report_check_types -max_slew -violators >> {{{paths}}}
+set out [open {{{report}}} a]
+puts $out "max slew violations [sta::max_slew_violation_count]"
+close $out
 """
 
 
@@ -85,7 +89,7 @@ def corner_slacks(text, corner):
     setup = hold = None
     named = False
     for line in (line.strip() for line in text.splitlines()):
-        if not line:
+        if not line or re.fullmatch(r"max slew violations \d+", line):
             continue
         match = re.fullmatch(rf"worst slack (max|min) ({NUMBER})", line)
         if line == f"corner {corner}" and not named:
@@ -101,6 +105,14 @@ def corner_slacks(text, corner):
     if setup is None or hold is None:
         raise MeasurementError(f"{corner} timing report lacks the worst {'setup' if setup is None else 'hold'} slack")
     return setup, hold
+
+
+def slew_violations(text, corner):
+    """Pins over their max transition, from the one count line of a corner's report."""
+    counts = re.findall(r"^max slew violations (\S+)\s*$", text, re.M)
+    if len(counts) != 1 or not counts[0].isdigit():
+        raise MeasurementError(f"{corner} timing report holds {len(counts)} readable max slew counts, one expected")
+    return int(counts[0])
 
 
 def worst_slacks(slacks):
@@ -168,6 +180,7 @@ def main():
 
         # TIMING
         slacks = {}
+        slews = {}
         for corner, files in libraries.items():
             report_path = os.path.join(reports, f"sta_{corner}.rpt")
             script = os.path.join(folder, f"sta_{corner}.tcl")
@@ -181,12 +194,15 @@ def main():
                 os.remove(report_path)
             run(["openroad", "-no_init", "-no_splash", "-exit", script],
                 os.path.join(logs, f"sta_{corner}.log"), folder, environment)
-            slacks[corner] = corner_slacks(read(report_path), corner)
+            text = read(report_path)
+            slacks[corner] = corner_slacks(text, corner)
+            slews[corner] = slew_violations(text, corner)
         setup, hold = worst_slacks(slacks)
 
         for corner, (corner_setup, corner_hold) in slacks.items():
-            print(f"{corner}: setup {corner_setup:.4f} ns, hold {corner_hold:.4f} ns")
-        report(route_violations=violations, setup_slack_ns=setup, hold_slack_ns=hold)
+            print(f"{corner}: setup {corner_setup:.4f} ns, hold {corner_hold:.4f} ns, {slews[corner]} pins over max slew")
+        report(route_violations=violations, setup_slack_ns=setup, hold_slack_ns=hold,
+               slew_violations=max(slews.values()))
     except MeasurementError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 """LO phases held high with CLK2X running, and the pulse sequence after HOLD falls."""
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 
@@ -22,6 +23,7 @@ END_GAP = 0.5625                # of the period, last whole pulse to the end of 
 LOW_MAX = 0.2                   # of VDD, a phase between its own pulses
 EDGE_GUARD = 0.125              # of the period, kept clear of each edge for LOW_MAX
 OFFSET_TOLERANCE = 15e-12       # on each case's HOLD to CLK2X offset, else the case is not the one named
+OVERLAP_MAX = 2e-12             # two phases above mid-supply together, below the record's time step
 
 
 @dataclass
@@ -30,6 +32,7 @@ class Case:
     held_min: float = float("nan")
     widths: list = field(default_factory=list)
     low_max: float = 0.0
+    overlap: float = 0.0
     offset: float = float("nan")
     pulses: int = 0
     first: str = ""
@@ -62,8 +65,9 @@ def check_case(name, time, clock, hold, phases, vdd, period, expected_offset):
         case.failures.append(f"a phase dips to {case.held_min:.3f} VDD under HOLD")
 
     # release against CLK2X
+    # A sweep point has no expected offset, and its offset is a result.
     case.offset = float(clock_edges[np.argmin(np.abs(clock_edges - release))] - release)
-    if abs(case.offset - expected_offset) > OFFSET_TOLERANCE:
+    if expected_offset is not None and abs(case.offset - expected_offset) > OFFSET_TOLERANCE:
         case.failures.append(f"HOLD falls {case.offset * 1e12:.1f} ps from the nearest CLK2X edge, "
                              f"{expected_offset * 1e12:.0f} ps expected")
 
@@ -93,6 +97,21 @@ def check_case(name, time, clock, hold, phases, vdd, period, expected_offset):
     if min(case.widths) < WIDTH_RANGE[0] or max(case.widths) > WIDTH_RANGE[1]:
         case.failures.append(f"pulse widths {min(case.widths) * 100:.1f} to {max(case.widths) * 100:.1f} % of the period")
 
+    # no two phases high together
+    first_overlap = None
+    for k, (rise, fall, index) in enumerate(train):
+        for later_rise, later_fall, later_index in train[k + 1:]:
+            if later_rise >= fall:
+                break
+            overlap = min(fall, later_fall) - later_rise
+            if later_index != index and overlap > case.overlap:
+                case.overlap = overlap
+                if overlap > OVERLAP_MAX and first_overlap is None:
+                    first_overlap = (PHASES[index].upper(), PHASES[later_index].upper(), later_rise)
+    if case.overlap > OVERLAP_MAX:
+        case.failures.append(f"{first_overlap[0]} and {first_overlap[1]} are high together from "
+                             f"{first_overlap[2] * 1e9:.3f} ns, {case.overlap * 1e12:.1f} ps at most")
+
     # low between own pulses
     guard = EDGE_GUARD * period
     for index, values in enumerate(phases):
@@ -106,28 +125,42 @@ def check_case(name, time, clock, hold, phases, vdd, period, expected_offset):
     return case
 
 
-def check_record(record, vdd, period):
+def check_record(record, vdd, period, cases=None):
+    """Every case of the record, from {name: expected offset or None}; the bench's six by default."""
+    cases = CASES if cases is None else cases
     time = record["time"]
     return [check_case(name, time, record["clk2x"], record[f"hold_{name}"],
                        [record[f"{phase}_{name}"] for phase in PHASES], vdd, period, offset)
-            for name, offset in CASES.items()]
+            for name, offset in cases.items()]
 
 
-def columns():
-    return ["time", "clk2x"] + [f"{signal}_{name}" for name in CASES for signal in ["hold"] + PHASES]
+def columns(cases=None):
+    cases = CASES if cases is None else cases
+    return ["time", "clk2x"] + [f"{signal}_{name}" for name in cases for signal in ["hold"] + PHASES]
+
+
+def sweep_cases(text):
+    """Sweep points named in a comma-separated list, none with an expected offset."""
+    names = [name.strip() for name in text.split(",")]
+    if not names or not all(re.fullmatch(r"\w+", name) for name in names) or len(set(names)) != len(names):
+        raise MeasurementError(f"sweep points {text!r} are not distinct names")
+    return {name: None for name in names}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record")
+    parser.add_argument("--points", help="comma-separated sweep points in place of the six cases")
     args = parser.parse_args(argv)
     try:
         flo = env_float("SIGNOFF_FLO")
         vdd = env_float("SIGNOFF_VDD")
-        record = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record), columns())
-        cases = check_record(record, vdd, 1.0 / flo)
+        named = sweep_cases(args.points) if args.points is not None else CASES
+        record = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record), columns(named))
+        cases = check_record(record, vdd, 1.0 / flo, named)
         for case in cases:
-            print(f"{case.name}: first pulse {case.first or 'none'}, {case.pulses} pulses checked")
+            print(f"{case.name}: released {case.offset * 1e12:.1f} ps from CLK2X, first pulse {case.first or 'none'}, "
+                  f"{case.pulses} pulses checked")
             for failure in case.failures:
                 print(f"{case.name}: {failure}")
         widths = [width for case in cases for width in case.widths]
@@ -135,6 +168,7 @@ def main(argv=None):
             "hold_errors": sum(len(case.failures) for case in cases),
             "held_min_vdd": min(case.held_min for case in cases),
             "low_max_vdd": max(case.low_max for case in cases),
+            "overlap_max_ps": max(case.overlap for case in cases) * 1e12,
             "release_offset_ps": max((case.offset for case in cases), key=abs) * 1e12,
             "pulses_min": min(case.pulses for case in cases),
         }

@@ -52,6 +52,7 @@ def test_config_holds_crossing_corners_and_nominal_rows(tmp_path):
     assert 'name = "tt_1v20_27C"' not in text
     assert "samples" not in text
     assert "cg" in result.stdout.split()
+    assert "sg13g2_stdcell.spice" in text
 
 
 def test_config_fails_on_unknown_row(tmp_path):

@@ -59,6 +59,22 @@ def test_garbled_corner_report_fails(text):
         flow.corner_slacks(text, "slow")
 
 
+def test_slew_count_known_answer():
+    text = case("flow_sta_slow.txt") + "max slew violations 3\n"
+    assert flow.slew_violations(text, "slow") == 3
+    assert flow.corner_slacks(text, "slow") == (28.937, 0.294)
+
+
+@pytest.mark.parametrize("text", [
+    case("flow_sta_slow.txt"),
+    case("flow_sta_slow.txt") + "max slew violations 3\nmax slew violations 0\n",
+    case("flow_sta_slow.txt") + "max slew violations many\n",
+])
+def test_missing_or_garbled_slew_count_fails(text):
+    with pytest.raises(MeasurementError):
+        flow.slew_violations(text, "slow")
+
+
 def test_report_of_the_other_corner_fails():
     with pytest.raises(MeasurementError):
         flow.corner_slacks(case("flow_sta_fast.txt"), "slow")

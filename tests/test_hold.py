@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from meas import hold
+from meas.waves import MeasurementError
 from records import write
 
 FLO = 928e6
@@ -37,15 +38,15 @@ def add_case(record, name, release, first, width=0.25, delay=100e-12):
         record[f"{phase}_{name}"] = np.where(time < release + delay, VDD, train)
 
 
-def good_record():
+def good_record(width=0.25):
     time = np.arange(0.0, 10e-9, STEP)
     record = {"time": time, "clk2x": clock(time)}
-    add_case(record, "rise_after", RISE_EDGE + 10e-12, 2)
-    add_case(record, "rise_before", RISE_EDGE - 10e-12, 1)
-    add_case(record, "fall_after", FALL_EDGE + 10e-12, 1)
-    add_case(record, "fall_before", FALL_EDGE - 10e-12, 2)
-    add_case(record, "fall_late60", FALL_EDGE + 60e-12, 1)
-    add_case(record, "fall_late90", FALL_EDGE + 90e-12, 1)
+    add_case(record, "rise_after", RISE_EDGE + 10e-12, 2, width)
+    add_case(record, "rise_before", RISE_EDGE - 10e-12, 1, width)
+    add_case(record, "fall_after", FALL_EDGE + 10e-12, 1, width)
+    add_case(record, "fall_before", FALL_EDGE - 10e-12, 2, width)
+    add_case(record, "fall_late60", FALL_EDGE + 60e-12, 1, width)
+    add_case(record, "fall_late90", FALL_EDGE + 90e-12, 1, width)
     return record
 
 
@@ -169,15 +170,76 @@ def test_worst_held_minimum_in_both_orders(tmp_path, monkeypatch, capsys, first,
     assert figures(tmp_path, monkeypatch, capsys, record)["held_min_vdd"] == pytest.approx(0.93, abs=0.002)
 
 
-@pytest.mark.parametrize("first, second", [(0.22, 0.28), (0.28, 0.22)])
+@pytest.mark.parametrize("first, second", [(0.22, 0.24), (0.24, 0.22)])
 def test_width_extremes_in_both_orders(tmp_path, monkeypatch, capsys, first, second):
-    record = good_record()
+    record = good_record(width=0.23)
     add_case(record, "rise_before", RISE_EDGE - 10e-12, 1, width=first)
     add_case(record, "fall_after", FALL_EDGE + 10e-12, 1, width=second)
     found = figures(tmp_path, monkeypatch, capsys, record)
     assert found["hold_errors"] == 0
+    assert found["overlap_max_ps"] < 2
     assert found["width_min_pct"] == pytest.approx(22, abs=0.2)
-    assert found["width_max_pct"] == pytest.approx(28, abs=0.2)
+    assert found["width_max_pct"] == pytest.approx(24, abs=0.2)
+
+
+def test_wide_pulses_high_together_fail():
+    record = good_record()
+    add_case(record, "fall_before", FALL_EDGE - 10e-12, 2, width=0.27)
+    cases = hold.check_record(record, VDD, PERIOD)
+    assert cases[3].overlap == pytest.approx(0.02 * PERIOD, abs=2e-12)
+    assert any("high together" in failure for failure in cases[3].failures)
+    assert cases[2].failures == [] and cases[2].overlap < 2e-12
+
+
+@pytest.mark.parametrize("first, second", [(0.26, 0.28), (0.28, 0.26)])
+def test_worst_overlap_in_both_orders(tmp_path, monkeypatch, capsys, first, second):
+    record = good_record()
+    add_case(record, "rise_after", RISE_EDGE + 10e-12, 2, width=first)
+    add_case(record, "fall_late60", FALL_EDGE + 60e-12, 1, width=second)
+    found = figures(tmp_path, monkeypatch, capsys, record)
+    assert found["overlap_max_ps"] == pytest.approx(0.03 * PERIOD * 1e12, abs=2)
+    assert found["hold_errors"] >= 2
+
+
+# SWEEP POINTS
+
+def sweep_record(releases):
+    time = np.arange(0.0, 10e-9, STEP)
+    record = {"time": time, "clk2x": clock(time)}
+    for name, (release, first) in releases.items():
+        add_case(record, name, release, first)
+    return record
+
+
+def test_sweep_points_take_any_offset(tmp_path, monkeypatch, capsys):
+    record = sweep_record({"p00": (RISE_EDGE + 40e-12, 2), "p01": (RISE_EDGE + PERIOD / 10, 2)})
+    write(tmp_path / "sweep.dat", record)
+    signoff_env(tmp_path, monkeypatch)
+    assert hold.main(["sweep.dat", "--points", "p00,p01"]) == 0
+    out = capsys.readouterr().out
+    assert "p01: released -107.8 ps from CLK2X" in out
+    assert "hold_errors = 0" in out
+
+
+def test_sweep_point_out_of_order_fails(tmp_path, monkeypatch, capsys):
+    record = sweep_record({"p00": (RISE_EDGE + 40e-12, 2), "p01": (RISE_EDGE + 60e-12, 2)})
+    record["lo0_p01"], record["lo180_p01"] = record["lo180_p01"], record["lo0_p01"]
+    cases = hold.check_record(record, VDD, PERIOD, hold.sweep_cases("p00,p01"))
+    assert cases[0].failures == []
+    assert any("follows" in failure for failure in cases[1].failures)
+
+
+@pytest.mark.parametrize("text", ["p00,p00", "p00,", "p 00"])
+def test_garbled_sweep_points_fail(text):
+    with pytest.raises(MeasurementError):
+        hold.sweep_cases(text)
+
+
+def test_sweep_point_missing_from_record_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "sweep.dat", sweep_record({"p00": (RISE_EDGE + 40e-12, 2)}))
+    signoff_env(tmp_path, monkeypatch)
+    assert hold.main(["sweep.dat", "--points", "p00,p01"]) == 1
+    assert "missing columns" in capsys.readouterr().err
 
 
 def test_command_prints_errors(tmp_path, monkeypatch, capsys):

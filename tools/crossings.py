@@ -68,6 +68,8 @@ def merged(crossings_path, models_path, rows):
         raise ValueError(f"{models_path} has no bench {', '.join(sorted(benches - known))}")
     parts = [f'kind = "{crossings["kind"]}"\nkit = "{crossings["kit"]}"\n',
              table("models", crossings["models"], array=False), table("library", crossings["library"], array=False)]
+    if "spice" in models:
+        parts.append(table("spice", models["spice"], array=False))
     parts += [table("cell", cell) for cell in crossings.get("cell", [])]
     parts += [table("corner", corner) for corner in crossings["corner"]]
     parts += [table("bench", bench) for bench in models["bench"] if bench["name"] in benches]

@@ -17,6 +17,9 @@ export DIE_AREA  = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.5
 
+# PORT BUFFERS
+export POST_GLOBAL_PLACE_TCL = $(DESIGN_DIR)/output_buffers.tcl
+
 # CLOCK TREE
 # Liberty's fanout limit of 8 holds on the clock too.
 export CTS_CLUSTER_SIZE = 8

@@ -24,4 +24,18 @@ set_output_delay -clock clk -max $io_budget [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
-set_load 0.01 [all_outputs]
+
+# OUTPUT LOADS
+# Pin capacitance of rx_analog plus the estimated route, in pF, as the wire loads of spice/leemix.spice.
+# done leaves the IP for the chip's own logic, so it keeps a small gate and wire load.
+set_load 0.022 [get_ports {dac_i[*]}]
+set_load 0.074 [get_ports {dac_q[*]}]
+set_load 0.103 [get_ports sel_q]
+set_load 0.092 [get_ports cmp_clk]
+set_load 0.109 [get_ports lo_hold]
+set_load 0.144 [get_ports lna_en]
+set_load 0.01 [get_ports done]
+
+# The same 0.1 ns edge at the slow corner that chose the buffers of leemix.spice. output_buffers.tcl
+# sizes the port buffers to it, since repair_design leaves them alone.
+set_max_transition 0.1 [all_outputs]
