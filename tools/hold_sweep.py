@@ -31,7 +31,7 @@ def decks():
 def hold_driver(text):
     """Buffer cell and route capacitance of LO_HOLD in leemix.spice, so the sweep drives HOLD as the logic does."""
     cell = re.search(r"^xbuf_lo_hold lo_hold \S+ VDD VSS (sg13g2_buf_\d+)\s*$", text, re.M)
-    wire = re.search(r"^xwire_lo_hold lo_hold VSS cparasitic c=(\S+)\s*$", text, re.M)
+    wire = re.search(r"^xwire_lo_hold lo_hold VSS cparasitic c=(\d+)f\s*$", text, re.M)
     if not cell or not wire:
         raise ValueError(f"{LEEMIX} has no LO_HOLD buffer and route")
     return cell.group(1), wire.group(1)
@@ -59,7 +59,7 @@ def deck(name, points, cell, route):
                   f"Rclock_{point} clock_source clk2x_{point} 50",
                   f"Vlogic_{point} logic_{point} 0 pwl(0 {{vdd}} {{{at} - 50p}} {{vdd}} {{{at} + 50p}} 0)",
                   f"xbuf_{point} hold_{point} logic_{point} vdd 0 {cell}",
-                  f"xroute_{point} hold_{point} 0 cparasitic c={route}",
+                  f"xroute_{point} hold_{point} 0 cparasitic c={route}f",
                   f"xphase_{point} vdd 0 clk2x_{point} hold_{point} lo0_{point} lo90_{point} lo180_{point} lo270_{point} "
                   "phase_gen",
                   f"xmixer_{point} 0 rf_{point} lo0_{point} lo90_{point} lo180_{point} lo270_{point} "
@@ -119,7 +119,8 @@ def corner_cases(run, corner):
 
 
 def table(cases):
-    rows = ["| HOLD input, ps after CLK2X rises | HOLD pin to nearest CLK2X edge, ps | First pulse | Pulses checked "
+    rows = ["| Buffer input falls, ps after CLK2X rises | Nearest CLK2X edge less HOLD fall at the pin, ps "
+            "| First pulse | Pulses checked "
             "| Lowest phase under HOLD, VDD | Highest phase between pulses, VDD | Longest overlap, ps "
             "| Pulse width, % of period | Result |",
             "|---|---|---|---|---|---|---|---|---|"]
@@ -137,7 +138,7 @@ def report(run, output, note):
     parts = ["# HOLD release over one CLK2X period\n",
              "This record is written by `make hold-sweep` (tools/hold_sweep.py); edit those, not the record.\n",
              f"{note} Each point is one extracted phase_gen with its extracted mixer and next-stage loads, as in the "
-             f"hold bench, with CLK2X at 1.856 GHz from 50 ohm. HOLD comes from {cell} with its {route} route "
+             f"hold bench, with CLK2X at 1.856 GHz from 50 ohm. HOLD comes from {cell} with its {route} fF route "
              "(spice/leemix.spice), whose input falls in a 100 ps ramp 20 ps later at each point. Each point is "
              "judged by meas/hold.py as the hold bench is: every phase high under HOLD, the pulses in order with "
              "widths of 20 to 30% from the second LO period, each phase low between its own pulses, and no two "
