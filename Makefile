@@ -225,7 +225,7 @@ power-blocks: all
 # LOGIC OUTPUTS
 # Charge that each logic input of rx_analog draws on its edges at tt, the drawn cells extracted. These
 # pin loads, plus the routes, are the wire loads of spice/leemix.spice and the flow's set_load.
-# Outside CI: one run of about 2 CPU minutes.
+# Outside CI: one run of about 1 CPU minute.
 logic-loads: all
 	@mkdir -p build/logic_loads
 	{ cat signoff/leemix.toml; printf '\n[[bench]]\nname = "logic_loads"\ndeck = "benches/logic_loads.sp"\n'; } \
