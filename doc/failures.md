@@ -366,3 +366,18 @@ replaces says so in its first line. Runs named one-off were made during design a
   at ff_1v32_m40C, I pulses 1 to 8 ps wider than Q (one-off `signoff sim` of signoff/phase_gen.toml).
   The match holds at these three corners only; the complement path still has a TG where the
   true path has an inverter, so a corner that moves N against P would move the skew.
+
+## Logic outputs through the kit's buffers
+- Seen: with the buffers first wired in leemix.spice, cal failed with "DAC bit at 0.675 V is
+  neither low nor high".
+- Cause: the kit's sg13g2_buf_N netlists take their pins as X A VDD VSS, output first. The bridges
+  drove the buffers' outputs.
+- Fix: output first.
+- Seen: with `set_max_transition 0.1` in the SDC, the flow's repair_design reported 16 slew
+  violations but resized nothing, and every output stayed on buf_1 with 0.16 to 0.92 ns edges.
+- Fix: a hook after global placement (flow/cal_sar/output_buffers.tcl) sizes each port buffer to
+  the smallest kit buffer that meets 0.1 ns, and sar_flow counts the outputs whose edge exceeds it
+  (logic_output_edges).
+- Cost: the buffers add 13 to 15 CPU s to each cal run at tt (the search deck from 40 s to 53 s),
+  about 8% of the run, against the 5% aimed at. Raising the search's step limit from 4 ns to 8 ns
+  gained nothing (one-off run). Not fixed.
