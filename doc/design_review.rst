@@ -267,9 +267,12 @@ Each case below names the bench, run or test that covers it, or the later part t
        configuration has rows on the worse pair (within 2 degrees) and the skew (within the 1 ps
        budget) at tt and both extremes, extracted, and leemix a row on the pair spacing over 30
        samples at tt.
-     - phase (pair_spacing, splitter_skew in phase_gen.toml; pair_spacing in leemix.toml). Both
-       rows of phase_gen miss (3.0 degrees and 8.2 ps at ss_1v08_m40C) and stand in
-       signoff/pending; the splitter is not repaired yet.
+     - phase (pair_spacing, splitter_skew in phase_gen.toml; pair_spacing in leemix.toml). The
+       latches now reach the rail before the gates' edge, and the complement path's last two
+       inverters are trimmed against the true path's, so both rows of phase_gen are met at the
+       three corners (Design failures, "Pair spacing of the extracted phase generator at the slow,
+       cold corner" and "Splitter duty skew"). The complement path still has a TG where the true
+       path has an inverter (signoff/pending, phase_gen_matching).
    * - R4.5
      - The input match was never reported, and with the mixer's in-band load the LNA's input sat
        near 93 to 110 ohm.
@@ -286,16 +289,22 @@ Each case below names the bench, run or test that covers it, or the later part t
      - The bias deck prints each block's current at the four codes at every corner, with rows on
        the step (+13.5% and -13.6% at tt), and startup runs at each code at every corner and at
        the seven crossings. cg at 01 and 10 at the extreme corners is `make bias-cg`. At
-       ff_1v08_85C_rbcs with code 01 the common mode misses (82.8 mV).
-     - bias and startup_codes at every corner; crossings (bb_cm_start_up_codes, pending);
+       ff_1v08_85C_rbcs with code 01 the common mode first missed (82.8 mV) because bb_amp's
+       tail replicas left saturation; the fixed-load bias and the CMFB mirror were changed
+       (Design failures, "BIAS 01 at the fast, hot, low-resistor crossing").
+     - bias and startup_codes at every corner; crossings (bb_cm_start_up_codes);
        doc/records/bias_cg.md
    * - R4.7
      - HOLD, SEL_Q and the DAC codes reach the analog blocks through ideal bridges with 100 ps edges,
        and the flow's output load is 10 fF against about 90 fF on the extracted HOLD net.
      - minor
-     - Not done yet: the kit's output buffers with the routed wire load in leemix.spice, the flow's
-       set_load from the extracted loads, and the swept HOLD release as a recorded target.
-     - Open, in signoff/pending (logic_drivers, hold_sweep)
+     - The logic's outputs reach rx_analog through the kit's buffers, which the flow sizes for
+       0.1 ns edges, each loaded by its route. The pin loads are measured (`make logic-loads`,
+       100 fF on HOLD), the route lengths estimated until leemix has a top-level layout, and the
+       flow's set_load is their sum. The hold bench also checks that no two phases are high
+       together, and `make hold-sweep` sweeps the release over one CLK2X period in 20 ps steps.
+     - cal and rx through the buffers, sar_flow (logic_output_edges), tests/test_logic_loads.py,
+       doc/records/hold_sweep.md. The routes stay estimates (signoff/pending, logic_drivers).
    * - R4.8
      - The model was not usable in a chip's simulation: the cubic turned over, RFIN as the pin
        voltage gave 63 dB, a supply tied to 1 read 1.0 V, outputs moved only at events, and
@@ -317,9 +326,11 @@ Each case below names the bench, run or test that covers it, or the later part t
      - The I/Q error held at tt only: at ss_1v08_m40C with 30 samples its sigma doubled and mean
        minus 3 sigma was -2.89 degrees.
      - serious
-     - A row of the project on the I/Q error at ss_1v08_m40C, 30 samples. phase_gen has not been
-       re-sized for matching at that corner yet.
-     - phase at ss_1v08_m40C (iq_phase_error_cold, pending)
+     - A row of the project on the I/Q error at ss_1v08_m40C, 30 samples. The splitter, gates and
+       first two driver stages were doubled, with PMOS fingers of up to 4u so that the extracted
+       cell grew from 235 to 269 devices, and the latches settle before the gates' edge (Design
+       failures, "I/Q phase error over mismatch at the slow, cold corner").
+     - phase at ss_1v08_m40C (iq_phase_error_cold)
    * - R5.1
      - Gating one 50% counter level with one CLK4X half gives two pulses per LO period.
      - serious
