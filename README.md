@@ -149,6 +149,8 @@ Longer records run outside CI, and each writes a note that names the commit it r
 | `make model-calibration` | The model's calibration over 1,000 random offsets at tt, with the parameters of the model bench's block simulations. Writes doc/records/model_calibration.md and .csv |
 | `make model-response` | The model's gain against the offset of the tone from the LO, 100 kHz to 60 MHz, at tt. Writes doc/records/model_response.md and .csv |
 | `make power-blocks` | The power deck at tt with one supply source for each block. Writes doc/records/power_blocks.md |
+| `make logic-loads` | The input capacitance of each logic pin of rx_analog at tt, lna and phase_gen extracted, as charge over VDD on both edges. Its figures set the pin column of the load table in spice/leemix.spice and the flow's set_load |
+| `make hold-sweep` | The hold bench's release swept over one CLK2X period in 20 ps steps at ss_1v08_m40C and ff_1v32_m40C, HOLD driven through its output buffer. Writes doc/records/hold_sweep.md |
 
 
 ## Interface
