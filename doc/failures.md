@@ -381,3 +381,16 @@ replaces says so in its first line. Runs named one-off were made during design a
 - Cost: the buffers add 13 to 15 CPU s to each cal run at tt (the search deck from 40 s to 53 s),
   about 8% of the run, against the 5% aimed at. Raising the search's step limit from 4 ns to 8 ns
   gained nothing (one-off run). Not fixed.
+
+## Divider locked after a HOLD release at the slow, cold corner
+- Seen: `make hold-sweep` on commit 9ed737c failed at two of 27 release points at ss_1v08_m40C
+  (HOLD's buffer input falling 280 and 300 ps after a CLK2X rising edge): LO270 pulsed every CLK2X
+  period and LO0 and LO180 never pulsed. The six release points of the hold bench passed.
+- Cause: the latch stacks had been doubled for settling, but the reset devices and keepers had
+  not. Under HOLD with CLK2X running, the slave's clocked stack pulled slave to 0.44 VDD against
+  its 2u reset device while clk was high. HOLD fell in that half period, the slave rails ended
+  apart from their complementary relation, and the 0.6u static keeper could not restore it
+  against the stack, so master and master_bar both settled low and the divider stopped.
+- Fix: the reset devices, HOLD's inverter and every keeper doubled with the stacks. The hold bench
+  passes at the four corners and the sweep at both of its corners (one-off runs), and the phase
+  rows did not move by more than 0.05 degree.
