@@ -300,7 +300,7 @@ Each case below names the bench, run or test that covers it, or the later part t
      - minor
      - The logic's outputs reach rx_analog through the kit's buffers, which the flow sizes for
        0.1 ns edges, each loaded by its route. The pin loads are measured (`make logic-loads`,
-       100 fF on HOLD), the route lengths estimated until leemix has a top-level layout, and the
+       113 fF on HOLD), the route lengths estimated until leemix has a top-level layout, and the
        flow's set_load is their sum. The hold bench also checks that no two phases are high
        together, and `make hold-sweep` sweeps the release over one CLK2X period in 20 ps steps.
      - cal and rx through the buffers, sar_flow (logic_output_edges), tests/test_logic_loads.py,

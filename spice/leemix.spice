@@ -58,7 +58,7 @@ xbuf_lna_en lna_en cell_lna_en VDD VSS sg13g2_buf_16
 *   dac_q5..0     4.4      400        69         74
 *   sel_q        16.9      500        87        103
 *   cmp_clk       6.0      500        87         92
-*   lo_hold     100.0      210        36        136
+*   lo_hold     112.7      210        36        149
 *   lna_en        5.7      800       138        144
 xwire_i5 dac_i5 VSS cparasitic c=17f
 xwire_i4 dac_i4 VSS cparasitic c=17f

@@ -32,7 +32,7 @@ set_load 0.022 [get_ports {dac_i[*]}]
 set_load 0.074 [get_ports {dac_q[*]}]
 set_load 0.103 [get_ports sel_q]
 set_load 0.092 [get_ports cmp_clk]
-set_load 0.136 [get_ports lo_hold]
+set_load 0.149 [get_ports lo_hold]
 set_load 0.144 [get_ports lna_en]
 set_load 0.01 [get_ports done]
 

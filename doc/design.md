@@ -23,7 +23,7 @@ above the LO. The cg bench checks this as the sideband ratio.
 | cal_dac | Six binary-weighted NMOS sinks of 1u/6u units, one multi-finger device per bit, each steered to OUTP when its bit is high. One extra unit always on OUTN centres code 32. The reference diode has 56 units for the 10 uA from the bias block, so a code step moves one 0.18 uA unit from one side to the other, 0.125 mV referred to the amplifier input, for a range of +/-4 mV. Raising the code lowers the amplifier's differential output. |
 | cal_mux | Transmission gates, 4u NMOS and 2u PMOS. SEL low passes I. |
 | comparator | A PMOS preamplifier (160u/1u pair on 20 uA, 29 kohm rppd loads, gain near 9) drives a StrongARM with a 32u/1u PMOS input pair, reset to VSS while CLK is low, and a NAND SR latch behind matched inverters. The preamplifier keeps the StrongARM's kickback off cal_mux and divides the StrongARM's offset, which leaves an offset sigma near 0.5 mV. Its loads are the same rppd as the bias reference, so gain and output common mode hold over resistor corners. OUT is high when INP is above INN. |
-| cal_sar | A two-stage reset synchroniser, then twelve decisions, I from MSB to LSB and then Q. The trial code is applied on a rising CALCLK edge, CMP_CLK strobes in the low half, and the decision is taken on the next rising edge. DONE rises on the 15th edge and releases HOLD and the LNA. Each output leaves through a kit buffer that the flow sizes for edges of at most 0.1 ns at the slow corner into the pin and its route, buf_16 on LO_HOLD (136 fF), SEL_Q and LNA_EN. |
+| cal_sar | A two-stage reset synchroniser, then twelve decisions, I from MSB to LSB and then Q. The trial code is applied on a rising CALCLK edge, CMP_CLK strobes in the low half, and the decision is taken on the next rising edge. DONE rises on the 15th edge and releases HOLD and the LNA. Each output leaves through a kit buffer that the flow sizes for edges of at most 0.1 ns at the slow corner into the pin and its route, buf_16 on LO_HOLD (149 fF), SEL_Q and LNA_EN. |
 
 ## Bias
 
