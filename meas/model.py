@@ -400,9 +400,11 @@ def run_model(root, folder, values, flo, vdd):
 
 
 # TRANSISTORS
-# cg's three steps become two, 0 and 180 degrees, which ends the run at 550 ns
+# cg's three steps become two, 0 and 180 degrees. The second runs 300 ns, 50 ns longer than the
+# model's, because at ss_1v08_m40C its fit over 400 to 550 ns moved by just over 1% in the later window.
+TRANSISTOR_ENDS = (300e-9, 600e-9)
 CG_EDITS = (("(time < 300n ? 0 : (time < 550n ? pi/2 : pi))", "(time < 300n ? 0 : pi)"),
-            ("tran 100p 800n 0 100p", "tran 100p 550n 0 100p"))
+            ("tran 100p 800n 0 100p", "tran 100p 600n 0 100p"))
 
 
 def cg_deck(root, flo):
@@ -424,7 +426,7 @@ def cg_deck(root, flo):
 def run_transistors(root, flo):
     _, folder = simulate("model_cg", cg_deck(root, flo), [os.path.join(root, "spice", "rx_analog.spice")])
     record = load(os.path.join(folder, "cg.dat"), ["time", "rfin", "outi", "outq"])
-    gain, _, _ = two_step_gain(record, flo, HALF_ENDS, STEP_SPAN, fit=True)
+    gain, _, _ = two_step_gain(record, flo, TRANSISTOR_ENDS, STEP_SPAN, fit=True)
     return gain
 
 
