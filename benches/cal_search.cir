@@ -20,10 +20,12 @@ Cload_qn outqn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
+* 2 ns step limit: with 4 ns the strobe after the buffered CMP_CLK edge stopped one run at
+* ss_1v08_85C on a timestep too small
 save v(rst_n) v(calclk) v(done) v(outip) v(outin) v(outqp) v(outqn)
 + v(xchip.dac_i5) v(xchip.dac_i4) v(xchip.dac_i3) v(xchip.dac_i2) v(xchip.dac_i1) v(xchip.dac_i0)
 + v(xchip.dac_q5) v(xchip.dac_q4) v(xchip.dac_q3) v(xchip.dac_q2) v(xchip.dac_q1) v(xchip.dac_q0)
-tran 1n 1.62u 0 4n
+tran 1n 1.62u 0 2n
 let rst = v(rst_n)
 let calclk = v(calclk)
 let done = v(done)
