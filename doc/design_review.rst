@@ -251,8 +251,8 @@ Each case below names the bench, run or test that covers it, or the later part t
        tone changed.
      - serious
      - rej, rx and the model bench read each step from a one-pole fit over its last 150 ns (from
-       100 ns after the step), checked against the fit over the window's later two thirds and
-       refused beyond 1%. rej opens its 20 MHz window 300 ns after the change, its only longer run
+       100 ns after the step, 150 ns for the second step of the model bench's transistor run),
+       checked against the fit over the window's later two thirds and refused beyond 1%. rej opens its 20 MHz window 300 ns after the change, its only longer run
        (150 ns). cg still averages: the fit refused its first step at 863 MHz at three corners,
        where the outputs creep through the first 300 ns (Design failures, "Stepped-tone figures read
        before the N-path had settled").
@@ -328,7 +328,7 @@ Each case below names the bench, run or test that covers it, or the later part t
      - serious
      - A row of the project on the I/Q error at ss_1v08_m40C, 30 samples. The splitter, gates and
        first two driver stages were doubled, with PMOS fingers of up to 4u so that the extracted
-       cell grew from 235 to 269 devices, and the latches settle before the gates' edge (Design
+       cell grew from 235 to 282 devices with the reset and keepers, and the latches settle before the gates' edge (Design
        failures, "I/Q phase error over mismatch at the slow, cold corner").
      - phase at ss_1v08_m40C (iq_phase_error_cold)
    * - R5.1

@@ -48,8 +48,11 @@ of `make rx` and doc/plots.py). `.ci/run` installs the Python packages and check
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit eefed57 (2026-12-21), with
-`signoff run signoff/leemix.toml` and the other configurations beside it. The LNA, the phase
+The figures below come from one clean-clone run of `.ci/run` on commit 3f55d3e (2026-12-21), with
+`signoff run signoff/leemix.toml` and the other configurations beside it. In that run one cal
+sample (ss_1v08_85C, sample 11) stopped on a timestep too small in the search deck, so the cal
+rows were not measured there; the search deck's step limit was then lowered from 4 ns to 2 ns and
+the cal bench alone was rerun at every corner with 16 samples (`signoff sim` on commit a85b901). The whole `.ci/run` was not repeated after that change. The LNA, the phase
 generator and the mixer are simulated from their extracted layouts, with capacitance only,
 wherever a bench uses them, and every other block, bb_amp among them, from its schematic. signoff
 marks a row "on the schematic" when any block of its bench is a schematic. The model rows come from
@@ -60,74 +63,73 @@ every row at every corner from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Reset, calibration and reception in one run: conversion gain after calibration | at least 18 | 26.684 | dB | tt_1v20_27C flo=928000000.0 | 26.684 | 26.684 | met on the schematic |
-| Wanted over image sideband of I + jQ for a tone at the LO | at least 20 | 30.526 | dB | ss_1v08_m40C flo=863000000.0 | 30.526 | 52.748 | met on the schematic |
-| Out-of-band IIP3, tones at 20 and 39 MHz offset | at least -10 | 0.62258 | dBm | tt_1v20_27C flo=928000000.0 | 0.62258 | 0.62258 | met on the schematic (stretch) |
-| Real-number model minus transistors, conversion gain at the same corner | at least -1, at most 1 | 0.56525 | dB | ss_1v08_m40C flo=928000000.0 | 0.24961 | 0.56525 | met on the schematic |
-| Conversion gain, tone at the LO, RSS of I and Q, phase generator and mixer extracted | at least 18 | 24.621 | dB | ss_1v08_m40C flo=863000000.0 | 24.621 | 27.409 | met on the schematic |
-| Gain at the LO over gain at 20 MHz offset | at least 15 | 19.83 | dB | tt_1v20_27C flo=928000000.0 | 19.83 | 19.83 | met on the schematic |
-| DSB noise figure, estimate from .noise of LNA and baseband amplifier with 25% folding | at most 8 | 6.6661 | dB | ss_1v08_85C flo=928000000.0 | 4.398 | 6.6661 | met on the schematic |
-| I/Q phase error from the LO phase edges at 928 MHz, mean +/- 3 sigma, extracted | at least -2, at most 2 | 1.6173 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.97052 | 1.6173 | met |
-| I differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 | -4.0713 | mV | ff_1v32_m40C, 3sigma of 16 samples | -4.0713 | 3.5285 | met on the schematic |
-| Q differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 | -5.1988 | mV | ff_1v32_m40C, 3sigma of 16 samples | -5.1988 | 4.8306 | met on the schematic |
-| Calibration clocks from reset release to done, every sample | at most 16 | 15 | cycles | tt_1v20_27C sample 1 | 15 | 15 | met on the schematic |
-| Supply power with the LO running at 928 MHz | at most 14 | 11.509 | mW | tt_1v20_27C flo=928000000.0 | 11.509 | 11.509 | met on the schematic |
-| I differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit | -2.5637 | mV | tt_1v20_27C, 3sigma of 16 samples | -2.7837 | 3.7923 | measured on the schematic (stretch) |
-| Q differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit | -4.0212 | mV | tt_1v20_27C, 3sigma of 16 samples | -4.0212 | 3.2231 | measured on the schematic (stretch) |
-| Baseband amplifier differential loop phase margin | at least 45 | 60.385 | deg | ff_1v32_m40C | 60.385 | 71.267 | met on the schematic |
-| Baseband amplifier common-mode loop phase margin | at least 45 | 56.156 | deg | ff_1v32_m40C | 56.156 | 59.422 | met on the schematic |
+| Reset, calibration and reception in one run: conversion gain after calibration | at least 18 | 26.64 | dB | tt_1v20_27C flo=928000000.0 | 26.64 | 26.64 | met on the schematic |
+| Wanted over image sideband of I + jQ for a tone at the LO | at least 20 | 34.108 | dB | ss_1v08_m40C flo=863000000.0 | 34.108 | 46.64 | met on the schematic |
+| Out-of-band IIP3, tones at 20 and 39 MHz offset | at least -10 | 1.0419 | dBm | tt_1v20_27C flo=928000000.0 | 1.0419 | 1.0419 | met on the schematic (stretch) |
+| Real-number model minus transistors, conversion gain at the same corner | at least -1, at most 1 | 0.42639 | dB | ff_1v32_m40C flo=928000000.0 | 0.29754 | 0.42639 | met on the schematic |
+| Conversion gain, tone at the LO, RSS of I and Q, phase generator and mixer extracted | at least 18 | 24.849 | dB | ss_1v08_m40C flo=928000000.0 | 24.849 | 27.473 | met on the schematic |
+| Gain at the LO over gain at 20 MHz offset | at least 15 | 20.1 | dB | tt_1v20_27C flo=928000000.0 | 20.1 | 20.1 | met on the schematic |
+| DSB noise figure, estimate from .noise of LNA and baseband amplifier with 25% folding | at most 8 | 6.6489 | dB | ss_1v08_85C flo=928000000.0 | 4.4402 | 6.6489 | met on the schematic |
+| I/Q phase error from the LO phase edges at 928 MHz, mean +/- 3 sigma, extracted | at least -2, at most 2 | -0.79932 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.79932 | 0.60588 | met |
+| I differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 |  | mV |  |  |  | not measured |
+| Q differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 |  | mV |  |  |  | not measured |
+| Calibration clocks from reset release to done, every sample | at most 16 |  | cycles |  |  |  | not measured |
+| Supply power with the LO running at 928 MHz | at most 14 | 12.791 | mW | tt_1v20_27C flo=928000000.0 | 12.791 | 12.791 | met on the schematic |
+| I differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit |  | mV |  |  |  | not measured (stretch) |
+| Q differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit |  | mV |  |  |  | not measured (stretch) |
+| Baseband amplifier differential loop phase margin | at least 45 | 63.131 | deg | ff_1v32_m40C | 63.131 | 72.367 | met on the schematic |
+| Baseband amplifier common-mode loop phase margin | at least 45 | 57.811 | deg | ss_1v08_85C | 57.811 | 60.932 | met on the schematic |
 | LNA shunt-feedback loop phase margin | at least 45 | 133.06 | deg | ss_1v08_m40C | 133.06 | 147.26 | met on the schematic |
 | Bias reference current after a slow supply ramp, over its nominal value | at least 0.5 | 1 |  | tt_1v20_27C | 1 | 1 | met on the schematic |
 | LNA supply current after a slow supply ramp, over its nominal value | at least 0.5 | 1 |  | tt_1v20_27C | 1 | 1 | met on the schematic |
-| Largest distance of either amplifier's output common mode from VCM after a slow supply ramp | at most 50 | 12.511 | mV | ss_1v08_m40C | 3.9173 | 12.511 | met on the schematic |
+| Largest distance of either amplifier's output common mode from VCM after a slow supply ramp | at most 50 | 7.9054 | mV | ss_1v08_85C | 0.20744 | 7.9054 | met on the schematic |
 | Self-checking calibration-logic bench failures | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met |
 | Detailed-route violations of the calibration logic | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 28.937 | ns | tt_1v20_27C | 28.937 | 28.937 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 28.933 | ns | tt_1v20_27C | 28.933 | 28.933 | met |
 | Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1242 | ns | tt_1v20_27C | 0.1242 | 0.1242 | met |
-| S11 at RFIN with the board's DC block, from the RFIN phasor and the source current of the cg run | at most -10 | -12.142 | dB | ss_1v08_m40C flo=928000000.0 | -16.571 | -12.142 | met on the schematic |
-| I differential output offset with the LO held at the codes found, mean +/- 3 sigma | at least -3, at most 3 | 1.5489 | mV | ss_1v08_85C, 3sigma of 16 samples | -1.1394 | 1.5489 | met on the schematic |
-| Q differential output offset with the LO held at the codes found, mean +/- 3 sigma | at least -3, at most 3 | 1.417 | mV | tt_1v20_27C, 3sigma of 16 samples | -1.122 | 1.417 | met on the schematic |
-| I/Q phase error from the LO pulse centres at 928 MHz at the slow, cold corner, mean +/- 3 sigma, extracted | at least -2, at most 2 | -2.8908 | deg | ss_1v08_m40C flo=928000000.0, 3sigma of 30 samples | -2.8908 | 2.4793 | missed |
-| LO180 after LO0 or LO270 after LO90 less 180 degrees, the worse pair, mean +/- 3 sigma, extracted | at least -2, at most 2 | 2.0675 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.040867 | 2.0675 | missed |
+| S11 at RFIN with the board's DC block, from the RFIN phasor and the source current of the cg run | at most -10 | -12.723 | dB | ss_1v08_m40C flo=928000000.0 | -16.472 | -12.723 | met on the schematic |
+| I differential output offset with the LO held at the codes found, mean +/- 3 sigma | at least -3, at most 3 |  | mV |  |  |  | not measured |
+| Q differential output offset with the LO held at the codes found, mean +/- 3 sigma | at least -3, at most 3 |  | mV |  |  |  | not measured |
+| I/Q phase error from the LO pulse centres at 928 MHz at the slow, cold corner, mean +/- 3 sigma, extracted | at least -2, at most 2 | -1.46 | deg | ss_1v08_m40C flo=928000000.0, 3sigma of 30 samples | -1.46 | 0.82639 | met |
+| LO180 after LO0 or LO270 after LO90 less 180 degrees, the worse pair, mean +/- 3 sigma, extracted | at least -2, at most 2 | 1.7064 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.51845 | 1.7064 | met |
 | Bias reference current after a slow supply ramp, over its nominal value, at each BIAS code | at least 0.5 | 1 |  | tt_1v20_27C bias0=0 bias1=0 | 1 | 1 | met on the schematic |
 | LNA supply current after a slow supply ramp, over its nominal value, at each BIAS code | at least 0.5 | 1 |  | tt_1v20_27C bias0=0 bias1=0 | 1 | 1 | met on the schematic |
-| Largest distance of either amplifier's output common mode from VCM after a slow supply ramp, at each BIAS code | at most 50 | 30.19 | mV | ss_1v08_85C bias0=1 bias1=0 | 1.731 | 30.19 | met on the schematic |
-| Supply power with the LO running at 928 MHz, at every corner | no limit | 11.509 | mW | tt_1v20_27C flo=928000000.0 | 6.3598 | 13.936 | measured on the schematic (stretch) |
-| Supply power with RST_N held low and CLK2X running at 1.856 GHz | no limit | 4.5619 | mW | tt_1v20_27C flo=928000000.0 | 2.6519 | 5.6499 | measured on the schematic (stretch) |
-| Charge drawn by CLK2X on a rising edge over VDD, phase generator extracted | no limit | 20.535 | fF | tt_1v20_27C flo=928000000.0 | 19.109 | 21.523 | measured (stretch) |
+| Largest distance of either amplifier's output common mode from VCM after a slow supply ramp, at each BIAS code | at most 50 | 12.643 | mV | ss_1v08_85C bias0=1 bias1=0 | 0.20744 | 12.643 | met on the schematic |
+| Outputs of the routed logic over the 0.1 ns edge that sized their buffers, into the pin and route loads of constraint.sdc, at the worse of slow and fast | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met |
+| Supply power with the LO running at 928 MHz, at every corner | no limit | 12.791 | mW | tt_1v20_27C flo=928000000.0 | 7.3673 | 15.547 | measured on the schematic (stretch) |
+| Supply power with RST_N held low and CLK2X running at 1.856 GHz | no limit | 5.7791 | mW | tt_1v20_27C flo=928000000.0 | 3.4714 | 7.4581 | measured on the schematic (stretch) |
+| Charge drawn by CLK2X on a rising edge over VDD, phase generator extracted | no limit | 38.652 | fF | tt_1v20_27C flo=928000000.0 | 35.697 | 40.372 | measured (stretch) |
 | LNA bias current at BIAS 01 over its value at 00 | at least 1.1, at most 1.16 | 1.1387 |  | ss_1v08_m40C | 1.1342 | 1.1387 | met on the schematic |
 | LNA bias current at BIAS 10 over its value at 00 | at least 0.84, at most 0.9 | 0.86016 |  | ss_1v08_m40C | 0.86016 | 0.86399 | met on the schematic |
 | LNA bias current at BIAS 11 over its value at 00 | at least 0.98, at most 1.02 | 1 |  | tt_1v20_27C | 1 | 1 | met on the schematic |
-| Mixer RF input impedance at 20 MHz offset, with the baseband amplifiers attached | at most 60 | 46.168 | ohm | tt_1v20_27C flo=928000000.0 | 46.168 | 46.168 | met on the schematic |
+| Mixer RF input impedance at 20 MHz offset, with the baseband amplifiers attached | at most 60 | 44.391 | ohm | tt_1v20_27C flo=928000000.0 | 44.391 | 44.391 | met on the schematic |
 | Phases high under HOLD with CLK2X running, then order and width of the pulses after HOLD falls near a CLK2X edge | at most 0 | 0 |  | tt_1v20_27C flo=928000000.0 | 0 | 0 | met |
-| DSB noise figure at 10 kHz, the low edge of the channel, estimate from .noise | at most 8 | 11.489 | dB | ss_1v08_85C flo=928000000.0 | 7.61 | 11.489 | missed on the schematic (stretch) |
+| DSB noise figure at 10 kHz, the low edge of the channel, estimate from .noise | at most 8 | 11.505 | dB | ss_1v08_85C flo=928000000.0 | 7.8091 | 11.505 | missed on the schematic (stretch) |
 | Self-checking calibration-logic bench failures in Verilator | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met |
-| Conversion gain of the real-number model, with its parameters from block simulations | at least 18 | 26.989 | dB | tt_1v20_27C flo=928000000.0 | 26.989 | 26.989 | met on the schematic |
+| Conversion gain of the real-number model, with its parameters from block simulations | at least 18 | 27.031 | dB | tt_1v20_27C flo=928000000.0 | 27.031 | 27.031 | met on the schematic |
 
-Every row of the specification is met at every corner. The LNA was resized for the new input-match
-row: S11 is at most -12.1 dB over the band and the corners, and the conversion gain is 24.6 dB at
-its worst corner (ss_1v08_m40C, 863 MHz). The offset with the LO held at the codes found, a new
-row against the search's budget, is within 1.6 mV at mean plus 3 sigma at every corner.
+Every row of the specification measured in that run is met at every corner. phase_gen was resized
+for matching at the slow, cold corner: the I/Q error over 30 samples at ss_1v08_m40C is within
+-1.46 degrees at mean minus 3 sigma (-2.89 before), the worse pair's spacing at tt within 1.71
+degrees, and the sideband ratio's worst corner rose from 30.5 to 34.1 dB. The chain's power at tt
+rose from 11.51 to 12.79 mW, most of it in phase_gen. bb_amp's common-mode loop now holds the
+output common mode within 12.6 mV of VCM at every BIAS code and corner, and within 12.0 mV at the
+crossings.
 
-leemix ends SIGNOFF OPEN. What is open is in `signoff/pending`, each with its figure:
-- iq_phase_error_cold: the I/Q error at ss_1v08_m40C over 30 samples reads -2.89 degrees at mean
-  minus 3 sigma, and pair_spacing at tt reads 2.07 degrees, against 2 degrees. phase_gen's own
-  configuration shows LO270 3.0 degrees late against LO90 at ss_1v08_m40C with no mismatch on the
-  extracted layout (0.06 degree on the schematic) and a splitter skew of 3.7 to 8.2 ps against the
-  1 ps budget, so phase_gen and crossings end SIGNOFF OPEN too.
+leemix ends SIGNOFF FAIL in that run, because the cal sample above gave no value; with the cal
+rerun its rows are as in the pending list below. What is open is in `signoff/pending`, each with
+its figure:
 - The planted fault lna_rf_fifth_model is a listed miss: the LNA's feedback resistor at a fifth of
-  its value takes the model's own gain from 26.99 to 21.93 dB, which still meets 18 dB. The same
-  patch fails noise_figure at every corner, where its other entry is caught.
-- In signoff/crossings.toml, BIAS at 01 at ff_1v08_85C_rbcs leaves the amplifiers' common mode
-  82.8 mV from VCM, against 50 mV.
-- The reception offset and cg's steps are not yet read settled, the logic's outputs still reach
-  the analog blocks through ideal bridges, bb_amp's layout is not yet in the chain, and CI took
-  432 CPU minutes.
+  its value moves the model's own gain but still meets 18 dB. The same patch fails noise_figure at
+  every corner, where its other entry is caught.
+- The reception offset and cg's steps are not yet read settled, the logic's route loads are
+  estimates, bb_amp's layout is not in the chain, the complement path of the splitter still has a
+  TG where the true path has an inverter, and CI took 537 CPU minutes.
 
-lna, bb_amp and mixer end SIGNOFF PASS. The SAR fault fails sar_bench in Icarus and in Verilator,
-the LO90/LO270 swap fails phase_gen's I/Q row, the mixer's gate strap fails LVS, and the LNA's
-resistor fault fails the LNA's own S11 row.
+lna, bb_amp, mixer, phase_gen and crossings end SIGNOFF PASS. The SAR fault fails sar_bench in
+Icarus and in Verilator, the LO90/LO270 swap fails phase_gen's I/Q row, the mixer's gate strap
+fails LVS, and the LNA's resistor fault fails the LNA's own S11 row.
 
 `signoff run signoff/leemix.toml` is the sign-off of the whole IP. signoff/lna.toml,
 signoff/phase_gen.toml, signoff/mixer.toml and signoff/bb_amp.toml sign off the drawn cells (DRC,
@@ -194,28 +196,29 @@ the `/usr/bin/time` figure below.
 
 | Bench | Runs | Run minutes | Longest run, minutes |
 |---|---|---|---|
-| cal | 64 | 152.1 | 3.3 |
-| cg | 8 | 115.6 | 18.8 |
-| model | 4 | 38.9 | 12.5 |
-| rej | 1 | 23.4 | 23.4 |
-| phase | 60 | 22.5 | 0.5 |
-| iip3 | 1 | 20.4 | 20.4 |
-| rx | 1 | 20.0 | 20.0 |
-| hold | 4 | 10.8 | 3.0 |
-| npath | 1 | 8.8 | 8.8 |
-| power | 4 | 6.1 | 1.7 |
+| cal | 64 | 202.0 | 4.9 |
+| cg | 8 | 132.1 | 22.3 |
+| model | 4 | 51.2 | 17.0 |
+| rej | 1 | 31.1 | 31.1 |
+| phase | 60 | 27.3 | 0.6 |
+| rx | 1 | 27.1 | 27.1 |
+| iip3 | 1 | 24.8 | 24.8 |
+| hold | 4 | 12.6 | 3.5 |
+| npath | 1 | 10.4 | 10.4 |
+| power | 4 | 6.7 | 1.7 |
 | power_reset | 4 | 3.6 | 1.0 |
-| startup_codes | 16 | 2.6 | 0.2 |
+| startup_codes | 16 | 2.4 | 0.2 |
 | sar_flow | 1 | 1.3 | 1.3 |
-| clk_input | 4 | 0.9 | 0.3 |
-| model_gain | 1 | 0.7 | 0.7 |
-| sar_bench_verilator | 1 | 0.6 | 0.6 |
-| startup | 4 | 0.4 | 0.1 |
-| nf | 4 | 0.3 | 0.1 |
-| stab | 4 | 0.2 | 0.1 |
-| sar_bench | 1 | 0.1 | 0.1 |
-| bias, sar_reset | 5 | 0.0 | 0.0 |
-| all | 193 | 429.4 | |
+| clk_input | 4 | 1.0 | 0.3 |
+| model_gain | 1 | 0.5 | 0.5 |
+| sar_bench_verilator | 1 | 0.5 | 0.5 |
+| startup | 4 | 0.5 | 0.1 |
+| nf | 4 | 0.2 | 0.1 |
+| sar_bench | 1 | 0.2 | 0.2 |
+| stab | 4 | 0.2 | 0.0 |
+| bias | 4 | 0.0 | 0.0 |
+| sar_reset | 1 | 0.0 | 0.0 |
+| all | 193 | 535.7 | |
 
 | Bench | Simulated time a run |
 |---|---|
@@ -230,22 +233,19 @@ the `/usr/bin/time` figure below.
 | phase, clk_input | 16 ns and 8 ns (phase_gen and mixer) |
 | nf, stab, bias | AC, noise and operating-point analyses, no transient |
 | startup, startup_codes | 11 us with no clock |
-| model | block simulations (AC, operating points and 20 LO periods of the LNA alone), the model in Icarus, and the cg deck with two phase steps (0.55 us with the LO running) |
+| model | block simulations (AC, operating points and 20 LO periods of the LNA alone), the model in Icarus, and the cg deck with two phase steps (0.6 us with the LO running) |
 | model_gain | the same without the cg deck |
 | sar_bench, sar_bench_verilator, sar_reset | Icarus and Verilator: 4.4 us of cal_sar with seven instances of the model; Icarus: 0.65 us of cal_sar alone |
 | sar_flow | the OpenROAD flow on cal_sar with 2 cores, then one OpenSTA session for each corner |
 
-The whole of `.ci/run` on commit eefed57 took 62.5 minutes on 8 cores (00:23 to 01:26 UTC,
-2026-12-21), and `/usr/bin/time` around it counted 432 CPU minutes (25,790 s user and 143 s system,
-every configuration, the build and the tests), with nothing else running beside it but a few
-seconds of layout pictures. That is within the 120
-minutes that CI allows, but above the 330 CPU minutes and 50 minutes aimed at in this round and the
-aim of 240, so ci_cpu_minutes stands in `signoff/pending` with that figure. The run before this
-round (commit 6b5c4ed) took 366 CPU minutes and 51 minutes. The extracted LNA now sits in every
-whole-chain run, and the new rows added the phase bench at ss_1v08_m40C with 30 samples, startup at
-each BIAS code and power at every corner and in reset. The model bench's transistor run now uses two
-phase steps (0.55 us instead of 0.8 us), and signoff hands out the runs of the locked rows with the
-longest single runs first.
+The whole of `.ci/run` on commit 3f55d3e took 76.9 minutes on 8 cores (07:15 to 08:32 UTC,
+2026-12-21), and `/usr/bin/time` around it counted 537 CPU minutes (32,219 s user and 167 s system,
+every configuration, the build and the tests), with nothing else running beside it. That is within
+the 120 minutes that CI allows, but above the 330 CPU minutes and 50 minutes aimed at in this round
+and the aim of 240, so ci_cpu_minutes stands in `signoff/pending` with that figure. The run of
+eefed57 took 432 CPU minutes and 62.5 minutes. The resized phase_gen extracts as 282 devices
+against 235 and its stronger edges add 6 to 20% time points to the whole-chain runs, the logic's
+output buffers add about 8% to each cal run, and the model bench's transistor run is 50 ns longer.
 
 What was done for the time since the first cut:
 - The cal bench runs the search with cal_sar and the reception of rx_analog in separate decks that

@@ -17,7 +17,7 @@ periodic noise analysis.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | RFIN | in | RF input, DC-coupled to the LNA, which biases it at 0.51 V at tt (the board's DC block is external) |
-| CLK2X | in | Clock at twice the LO, 1.726 to 1.856 GHz, rail to rail, 50% duty, about 20 fF |
+| CLK2X | in | Clock at twice the LO, 1.726 to 1.856 GHz, rail to rail, 50% duty, about 39 fF |
 | CALCLK | in | 10 MHz calibration clock, rail to rail, into the logic's input buffer |
 | RST_N | in | Low holds the calibration in reset, with the LO held and the LNA off |
 | BIAS1, BIAS0 | in | Static trim of every block's bias current, 00 and 11 nominal, 01 +13.5%, 10 -13.6% |
@@ -101,12 +101,12 @@ The figures here come from the same run as the table above.
 
 | Item | tt_1v20_27C | ss_1v08_85C | ff_1v32_m40C | ss_1v08_m40C |
 |---|---|---|---|---|
-| Zin at RFIN, 863 MHz, ohm | 56.9 - j17.5 | 53.2 - j13.7 | 52.3 - j13.3 | 65.5 - j18.6 |
-| Zin at RFIN, 928 MHz, ohm | 56.0 - j18.8 | 50.9 - j17.7 | 53.1 - j13.9 | 61.0 - j24.2 |
-| S11 with the 100 pF DC block, 863 / 928 MHz, dB | -14.4 / -14.1 | -16.4 / -14.5 | -16.6 / -16.3 | -13.2 / -12.1 |
-| Supply power, LO running at 928 MHz, mW | 11.51 | 11.15 | 13.94 | 6.36 |
-| Supply power with RST_N low and CLK2X running, mW | 4.56 | 4.37 | 5.65 | 2.65 |
-| CLK2X input, charge of a rising edge over VDD, fF | 20.5 | 19.1 | 21.5 | 19.3 |
+| Zin at RFIN, 863 MHz, ohm | 57.0 - j19.3 | 54.0 - j14.6 | 52.7 - j13.5 | 67.0 - j19.1 |
+| Zin at RFIN, 928 MHz, ohm | 56.6 - j18.9 | 52.2 - j15.8 | 50.3 - j14.8 | 63.4 - j21.4 |
+| S11 with the 100 pF DC block, 863 / 928 MHz, dB | -13.8 / -14.0 | -15.9 / -15.4 | -16.5 / -15.8 | -12.9 / -12.7 |
+| Supply power, LO running at 928 MHz, mW | 12.79 | 12.16 | 15.55 | 7.37 |
+| Supply power with RST_N low and CLK2X running, mW | 5.78 | 5.19 | 7.46 | 3.47 |
+| CLK2X input, charge of a rising edge over VDD, fF | 38.7 | 35.7 | 40.4 | 36.1 |
 
 - Zin and S11 are read from the cg run's RFIN phasor and the 50 ohm source's current, with the
   mixer and both amplifiers attached and the LO running. The LNA biases RFIN at 0.51 V (model
@@ -115,11 +115,13 @@ The figures here come from the same run as the table above.
   splitter's duty error moves the I and Q pulse widths, and its skew the I/Q phase.
 - CALCLK and RST_N go to the calibration logic only. With RST_N low, HOLD holds the four phases
   high and the LNA is off, but CLK2X still drives the splitter, which is most of the reset power.
-- The LNA takes 5.8 mW of the 11.5 mW at tt (power by block below).
+- The LNA takes 5.8 mW of the chain's power at tt (power by block below, a record made before
+  phase_gen was resized, which added about 1.2 mW to phase_gen).
 
 ## Power by block
 
-From `make power-blocks` on commit a68230d (doc/records/power_blocks.md), at tt_1v20_27C with the
+From `make power-blocks` on commit a68230d (doc/records/power_blocks.md), before this round's
+phase_gen and bb_amp changes, at tt_1v20_27C with the
 LO at 928 MHz, the LNA, phase_gen and the mixer extracted. Each block has its own supply source in a
 copy of the power deck, and the total equals the power row.
 
@@ -144,10 +146,10 @@ The plots are drawn by doc/plots.py from the records of the clean-clone run name
 the model's records in doc/records.
 
 Conversion gain at the two band edges at each corner (cg, extracted core). The gain changes by
-at most 0.13 dB across the band at any corner, while the corners spread it from 24.62 to 27.41 dB.
-cg averages the last 100 ns of each phase step. In one-off fits of the same runs the settled gain
-at 928 MHz lies 0.02 to 0.43 dB higher (Design failures, "Stepped-tone figures read before the
-N-path had settled").
+at most 0.07 dB across the band at any corner, while the corners spread it from 24.85 to 27.47 dB.
+cg averages the last 100 ns of each phase step. In one-off fits of the eefed57 runs the settled
+gain at 928 MHz lay 0.02 to 0.43 dB higher (Design failures, "Stepped-tone figures read before the
+N-path had settled"); the fits were not repeated on this run.
 
 ![Conversion gain over the band](img/gain_band.png)
 
@@ -156,7 +158,7 @@ commit bf50025, doc/records/model_response.md), with the transistor figures at t
 20 MHz (cg less rej) on it. The model puts the -3 dB offset at 2.86 MHz and gives 20.22 dB of
 rejection at 20 MHz, where rej gives 19.83 dB on the transistors. The model's settled gain at the
 LO is 26.96 dB, and its stepped tone read by the fit (model_gain) gives 26.99 dB. cg on the
-transistors averages its steps and reads 26.63 dB at tt, 0.09 dB below its own fit.
+transistors averages its steps and reads 26.72 dB at tt at 928 MHz.
 
 ![Baseband response](img/baseband_response.png)
 
@@ -199,9 +201,9 @@ The model and the way its parameters are measured are described in the note Real
 every corner the model bench sets the parameters from block simulations and compares the model's
 conversion gain at 928 MHz with the cg deck on the transistors (row model_agreement in the table
 above). Both sides read two phase steps, 0 and 180 degrees, each from the checked one-pole fit. In
-the run named above the model read 0.25, 0.52, 0.29 and 0.57 dB above the transistors at
+the run named above the model read 0.30, 0.31, 0.43 and 0.42 dB above the transistors at
 tt_1v20_27C, ss_1v08_85C, ff_1v32_m40C and ss_1v08_m40C, against a limit of 1 dB, and its own gain
-at tt (three steps, fitted) is 26.99 dB. At the pins the model limits its outputs at the
+at tt (three steps, fitted) is 27.03 dB. At the pins the model limits its outputs at the
 amplifier's measured swing (0.60 V differential at tt), holds the LNA's compression at its peak,
 takes RFIN about RFIN_DC (0.511 V at tt) and stops a simulation whose supply is out of range.
 
@@ -222,7 +224,7 @@ at tt, -10.6 dB at ss_1v08_m40C and -14.2 dB at ff_1v32_m40C (its own configurat
 
 ![lna layout](img/lna_layout.png)
 
-phase_gen, 125 x 49 um (6075 um2 in LVS). The splitter is in the bottom row pair, the pulse gates and the divider
+phase_gen, 6,246 um2 in LVS, 282 MOS instances extracted. The splitter is in the bottom row pair, the pulse gates and the divider
 latches in the middle, and the four drivers at the top, with the LO outputs leaving upwards on equal
 Metal5 wires between VSS shields.
 
@@ -233,12 +235,12 @@ capacitors) above them, I on the left and Q on the right.
 
 ![mixer layout](img/mixer_layout.png)
 
-bb_amp, 83,870 um2 in LVS. The PMOS rows (second-stage loads and tails, the CMFB pair, then the
+bb_amp, 82,668 um2 in LVS. The PMOS rows (second-stage loads and tails, the CMFB pair, then the
 input pair in three 40-finger rows) sit over the NMOS rows and the resistors, with the MIM
 capacitors in mirrored columns on both sides. The input pair and the loads alternate A B B A with
-dummies at the row ends. The cell passes its own configuration (open-loop gain 41.2 dB at tt,
-41.8 dB at ss_1v08_m40C and 42.7 dB at ff_1v32_m40C, extracted, in the clean-clone run named
-above), but the chain simulates its schematic, because its 298 extracted MOS instances would take
+dummies at the row ends. The cell passes its own configuration (open-loop gain 43.2 dB at tt,
+43.4 dB at ss_1v08_m40C and 44.4 dB at ff_1v32_m40C, extracted, in the clean-clone run named
+above), but the chain simulates its schematic, because its 302 extracted MOS instances would take
 the chain past 600.
 
 ![bb_amp layout](img/bb_amp_layout.png)

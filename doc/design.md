@@ -57,7 +57,9 @@ start-up would ring through the N-path for longer than the reception lasts. Only
 carries an event-driven instance, which doubles ngspice's time points wherever it is present.
 
 The stepped-tone benches rej, rx and the model's transistor run read each phase step from a
-one-pole fit of the per-period means over its last 150 ns (meas/settle.py). The fit over the later
+one-pole fit of the per-period means over its last 150 ns (meas/settle.py). The transistor run's
+second step lasts 300 ns, because at ss_1v08_m40C a slow creep moved its fit from 100 ns after the
+step by just over 1%. The fit over the later
 two thirds of the window must give the same settled value within 1%, or the run fails. cg still
 averages the last 100 ns of each step, because at 863 MHz its first step does not settle as one
 pole in 300 ns.
@@ -106,7 +108,7 @@ and one row on the cell alone at tt and the two extreme corners.
 | Cell | Floor plan | Row of its own configuration |
 |---|---|---|
 | lna | IN enters on the left under CA, the PMOS (12 fingers of 12.5u) sits above the NMOS (26 of 15u) in the middle, each in its own guard ring, Rf beside them between IN and the drains, and the two Cc units lead on to OUT on the right. 40 MOS instances extracted | S11 with a 125 ohm load standing for the mixer, at most -10 dB |
-| phase_gen | Splitter, gates and latches, and drivers in three row pairs, the complement path mirroring the true one. 269 MOS instances extracted | I/Q error, pair spacing and splitter skew with no mismatch |
+| phase_gen | Splitter, gates and latches, and drivers in three row pairs, the complement path mirroring the true one. 282 MOS instances extracted | I/Q error, pair spacing and splitter skew with no mismatch |
 | mixer | Four interdigitated switches with dummies under a symmetric array of 72 MIM units | Switch resistance |
 | bb_amp | PMOS rows (loads and tails, the CMFB pair, the input pair in three 40-finger rows) over NMOS rows (second stage, fixed and controlled loads), then the resistors, with the MIM capacitors in mirrored columns on both sides. Pair and loads alternate A B B A with dummies at the row ends, RLP and RLN split A B B A. 302 MOS instances extracted | Open-loop gain, at least 40 dB, which keeps the closed loop within 0.21 dB of Rf / (R1 + Zs) |
 

@@ -114,19 +114,20 @@ With RFIN driven as the pin voltage about RFIN_DC the model's gain at tt was 26.
 the first LNA), as it was before the change when RFIN was taken about zero.
 
 Both sides now read their gain from two phase steps, 0 and 180 degrees, each from the checked
-one-pole fit (meas/settle.py), and the transistor run ends at 550 ns. In the clean-clone run of
-eefed57 the model reads 0.25, 0.52, 0.29 and 0.57 dB above the transistors at tt_1v20_27C,
-ss_1v08_85C, ff_1v32_m40C and ss_1v08_m40C (26.99 against 26.77 dB at tt), and the model's own
-gain at tt from three fitted steps is 26.99 dB.
+one-pole fit (meas/settle.py). The transistor run ends at 600 ns, with its second step read from
+450 ns, because at ss_1v08_m40C the fit from 400 ns moved by just over 1% in its later window. In
+the clean-clone run of 3f55d3e the model reads 0.30, 0.31, 0.43 and 0.42 dB above the transistors
+at tt_1v20_27C, ss_1v08_85C, ff_1v32_m40C and ss_1v08_m40C, and the model's own gain at tt from
+three fitted steps is 27.03 dB.
 
 The planted LNA fault (feedback resistor at a fifth of its value) moves the model's own gain from
-26.99 to 21.93 dB at tt in one-off model_gain runs on a clean and a patched copy of the resized LNA. That still meets the 18 dB of model_gain,
+27.03 to 21.97 dB at tt (model_gain and its fault run in the clean-clone run of 3f55d3e). That still meets the 18 dB of model_gain,
 so the fault entry aimed at that row is a listed miss in signoff/pending, and noise_figure is what
 catches the fault.
 
 Without LNA_COUT the model read 0.97 dB above the transistors at tt in a one-off run of the model
 bench (Design failures, "Model read 1 dB above the transistors"). With it the clean-clone run of
-eefed57 gives 0.25 dB at tt and at most 0.57 dB at the other corners, because the capacitance at the
+3f55d3e gives 0.30 dB at tt and at most 0.43 dB at the other corners, because the capacitance at the
 RF node carries charge from one path into the next at each quarter.
 
 ## Large signals
