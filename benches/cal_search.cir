@@ -1,5 +1,5 @@
 * cal_search: leemix from reset with the LO held, CALCLK at 10 MHz, RST_N released at 120 ns
-.option reltol=1e-3
+.option reltol=1e-3 method=gear
 
 * SUPPLY AND CLOCKS
 * CLK2X stays low: the search needs no LO, and reception runs in its own deck
@@ -20,12 +20,12 @@ Cload_qn outqn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-* 2 ns step limit: with 4 ns the strobe after the buffered CMP_CLK edge stopped one run at
-* ss_1v08_85C on a timestep too small
+* Gear integration: with the trapezoidal rule the comparator's regeneration after a buffered
+* CMP_CLK edge stopped single runs on a timestep too small, at a 4 ns and at a 2 ns step limit
 save v(rst_n) v(calclk) v(done) v(outip) v(outin) v(outqp) v(outqn)
 + v(xchip.dac_i5) v(xchip.dac_i4) v(xchip.dac_i3) v(xchip.dac_i2) v(xchip.dac_i1) v(xchip.dac_i0)
 + v(xchip.dac_q5) v(xchip.dac_q4) v(xchip.dac_q3) v(xchip.dac_q2) v(xchip.dac_q1) v(xchip.dac_q0)
-tran 1n 1.62u 0 2n
+tran 1n 1.62u 0 4n
 let rst = v(rst_n)
 let calclk = v(calclk)
 let done = v(done)

@@ -51,8 +51,10 @@ of `make rx` and doc/plots.py). `.ci/run` installs the Python packages and check
 The figures below come from one clean-clone run of `.ci/run` on commit 3f55d3e (2026-12-21), with
 `signoff run signoff/leemix.toml` and the other configurations beside it. In that run one cal
 sample (ss_1v08_85C, sample 11) stopped on a timestep too small in the search deck, so the cal
-rows were not measured there; the search deck's step limit was then lowered from 4 ns to 2 ns and
-the cal bench alone was rerun at every corner with 16 samples (`signoff sim` on commit a85b901). The whole `.ci/run` was not repeated after that change. The LNA, the phase
+rows were not measured there; a rerun of the cal bench alone at every corner with the search deck's step limit at 2 ns
+(commit a85b901) stopped the same way on another sample (tt_1v20_27C, sample 12). The search deck
+now integrates with Gear's method at the 4 ns limit, which completed both failing samples in one-off
+runs; the cal bench was not rerun in full with it, and the whole `.ci/run` was not repeated. The LNA, the phase
 generator and the mixer are simulated from their extracted layouts, with capacitance only,
 wherever a bench uses them, and every other block, bb_amp among them, from its schematic. signoff
 marks a row "on the schematic" when any block of its bench is a schematic. The model rows come from

@@ -394,3 +394,12 @@ replaces says so in its first line. Runs named one-off were made during design a
 - Fix: the reset devices, HOLD's inverter and every keeper doubled with the stacks. The hold bench
   passes at the four corners and the sweep at both of its corners (one-off runs), and the phase
   rows did not move by more than 0.05 degree.
+
+## Calibration search stopped on a timestep too small
+- Seen: in the clean-clone run of 3f55d3e the search deck of one cal run (ss_1v08_85C, sample 11)
+  stopped about 7 ns after a strobe with "timestep too small", and with a 2 ns step limit another
+  run (tt_1v20_27C, sample 12) stopped the same way. The rehearsal run of 9ed737c had passed all 64.
+- Cause: not found in full. Both stops follow the buffered CMP_CLK edge while the comparator
+  regenerates, and began with the logic's output buffers in the deck.
+- Fix: the search deck integrates with Gear's method at the 4 ns limit. Both failing samples
+  complete with it (one-off runs); the cal bench was not rerun in full with it.
