@@ -119,9 +119,9 @@ rose from 11.51 to 12.79 mW, most of it in phase_gen. bb_amp's common-mode loop 
 output common mode within 12.6 mV of VCM at every BIAS code and corner, and within 12.0 mV at the
 crossings.
 
-leemix ends SIGNOFF FAIL in that run, because the cal sample above gave no value; with the cal
-rerun its rows are as in the pending list below. What is open is in `signoff/pending`, each with
-its figure:
+leemix ends SIGNOFF FAIL in that run, because the cal sample above gave no value, so offset_i,
+offset_q, calibration_clocks and the held offsets were not measured. What is open is in
+`signoff/pending`, each with its figure:
 - The planted fault lna_rf_fifth_model is a listed miss: the LNA's feedback resistor at a fifth of
   its value moves the model's own gain but still meets 18 dB. The same patch fails noise_figure at
   every corner, where its other entry is caught.
