@@ -556,8 +556,8 @@ def main(path):
                 if net == name and side == "p" and abs(stub - x) < 0.8:
                     drawing.box("Metal4", x, high - HALF, stub, high + HALF)
 
-    # LO outputs on Metal5 to the top edge, each between two VSS shields of the same length
-    # each output is labelled with the net its driver's drain is given in the device list
+    # LO outputs on Metal5 to the top edge, each between two VSS shields of the same length and
+    # labelled with its driver's drain net from the device list
     for phase in PHASES:
         row, x = columns[f"out{phase}"]
         channel = int(row[1])
