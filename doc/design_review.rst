@@ -270,7 +270,7 @@ Each case below names the bench, run or test that covers it, or the later part t
      - phase (pair_spacing, splitter_skew in phase_gen.toml; pair_spacing in leemix.toml). The
        latches now reach the rail before the gates' edge, and the complement path's last two
        inverters are trimmed against the true path's, so both rows of phase_gen are met at the
-       three corners (Design failures, "Pair spacing of the extracted phase generator at the slow,
+       three corners, extracted (clean-clone run of 3f55d3e) (Design failures, "Pair spacing of the extracted phase generator at the slow,
        cold corner" and "Splitter duty skew"). The complement path still has a TG where the true
        path has an inverter (signoff/pending, phase_gen_matching).
    * - R4.5
@@ -300,7 +300,7 @@ Each case below names the bench, run or test that covers it, or the later part t
      - minor
      - The logic's outputs reach rx_analog through the kit's buffers, which the flow sizes for
        0.1 ns edges, each loaded by its route. The pin loads are measured (`make logic-loads`,
-       113 fF on HOLD), the route lengths estimated until leemix has a top-level layout, and the
+       113 fF on HOLD in a one-off run at tt with phase_gen extracted), the route lengths estimated until leemix has a top-level layout, and the
        flow's set_load is their sum. The hold bench also checks that no two phases are high
        together, and `make hold-sweep` sweeps the release over one CLK2X period in 20 ps steps.
      - cal and rx through the buffers, sar_flow (logic_output_edges), tests/test_logic_loads.py,

@@ -117,7 +117,7 @@ for matching at the slow, cold corner: the I/Q error over 30 samples at ss_1v08_
 degrees, and the sideband ratio's worst corner rose from 30.5 to 34.1 dB. The chain's power at tt
 rose from 11.51 to 12.79 mW, most of it in phase_gen. bb_amp's common-mode loop now holds the
 output common mode within 12.6 mV of VCM at every BIAS code and corner, and within 12.0 mV at the
-crossings.
+crossings (bb_amp from its schematic, LNA and mixer extracted).
 
 leemix ends SIGNOFF FAIL in that run, because the cal sample above gave no value, so offset_i,
 offset_q, calibration_clocks and the held offsets were not measured. What is open is in

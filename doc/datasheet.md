@@ -45,54 +45,55 @@ with its parameters from block simulations at the corner. The logic rows come fr
 Icarus and from its routed layout.
 
 <!-- results table: written by tools/datasheet_table.py, do not edit by hand -->
-From the clean-clone run of `.ci/run` on commit eefed57, 2026-12-21 (`signoff run signoff/leemix.toml`, SIGNOFF OPEN with only the rows and the fault miss of signoff/pending open).
+From the clean-clone run of `.ci/run` on commit 3f55d3e, 2026-12-21. One cal run stopped there (ss_1v08_85C, sample 11), so the cal rows have no figure in this run; the cal bench at tt_1v20_27C with the later Gear integration is in signoff/pending.
 
 | Row | Limit | tt_1v20_27C | ss_1v08_85C | ff_1v32_m40C | ss_1v08_m40C | From |
 |---|---|---|---|---|---|---|
-| power_up_sequence | at least 18 dB | 26.68 |  |  |  | extracted core |
-| quadrature | at least 20 dB | 52.75 / 39.92 | 37.7 / 39.65 | 37.01 / 42.04 | 30.53 / 37.88 | extracted core |
-| oob_iip3 | at least -10 dBm (stretch) | 0.6226 |  |  |  | extracted core |
-| model_agreement | -1 to 1 dB | 0.2496 | 0.5191 | 0.2854 | 0.5653 | model and extracted core |
-| conversion_gain | at least 18 dB | 26.71 / 26.63 | 24.9 / 24.84 | 27.41 / 27.28 | 24.62 / 24.62 | extracted core |
-| rejection_20mhz | at least 15 dB | 19.83 |  |  |  | extracted core |
-| noise_figure | at most 8 dB | 5.376 | 6.666 | 4.398 | 5.301 | schematic, LNA and mixer extracted |
-| iq_phase_error | -2 to 2 deg | -0.971 to 1.62 |  |  |  | extracted core |
-| offset_i | -15 to 15 mV | -0.731 to 1.69 | -1.57 to 1.06 | -4.07 to 3.53 | -1.51 to 1.12 | extracted core |
-| offset_q | -15 to 15 mV | -1.72 to 0.679 | -1.91 to 0.548 | -5.2 to 4.83 | -1 to 0.912 | extracted core |
-| calibration_clocks | at most 16 cycles | 15 (all 16) | 15 (all 16) | 15 (all 16) | 15 (all 16) | extracted core |
-| power | at most 14 mW | 11.51 |  |  |  | extracted core |
-| offset_untrimmed_i | reported (stretch) | -2.56 to 3.38 | -2.78 to 3.79 | -2.41 to 3.14 | -2.02 to 2.82 | extracted core |
-| offset_untrimmed_q | reported (stretch) | -4.02 to 3.07 | -3.95 to 3.22 | -3.94 to 2.95 | -3.42 to 2.66 | extracted core |
-| bb_loop_phase_margin | at least 45 deg | 65.08 | 71.27 | 60.38 | 69.62 | schematic |
-| bb_cmfb_phase_margin | at least 45 deg | 57.46 | 59.42 | 56.16 | 58.46 | schematic |
+| power_up_sequence | at least 18 dB | 26.64 |  |  |  | extracted core |
+| quadrature | at least 20 dB | 38.6 / 45.04 | 43.15 / 39.7 | 46.64 / 45 | 34.11 / 35.58 | extracted core |
+| oob_iip3 | at least -10 dBm (stretch) | 1.042 |  |  |  | extracted core |
+| model_agreement | -1 to 1 dB | 0.2975 | 0.306 | 0.4264 | 0.4227 | model and extracted core |
+| conversion_gain | at least 18 dB | 26.72 / 26.66 | 25.18 / 25.15 | 27.43 / 27.47 | 24.88 / 24.85 | extracted core |
+| rejection_20mhz | at least 15 dB | 20.1 |  |  |  | extracted core |
+| noise_figure | at most 8 dB | 5.416 | 6.649 | 4.44 | 5.357 | schematic, LNA and mixer extracted |
+| iq_phase_error | -2 to 2 deg | -0.799 to 0.606 |  |  |  | extracted core |
+| offset_i | -15 to 15 mV | not measured |  |  |  | extracted core |
+| offset_q | -15 to 15 mV | not measured |  |  |  | extracted core |
+| calibration_clocks | at most 16 cycles | not measured |  |  |  | extracted core |
+| power | at most 14 mW | 12.79 |  |  |  | extracted core |
+| offset_untrimmed_i | reported (stretch) | not measured |  |  |  | extracted core |
+| offset_untrimmed_q | reported (stretch) | not measured |  |  |  | extracted core |
+| bb_loop_phase_margin | at least 45 deg | 67.65 | 71.14 | 63.13 | 72.37 | schematic |
+| bb_cmfb_phase_margin | at least 45 deg | 58.8 | 57.81 | 58.34 | 60.93 | schematic |
 | lna_loop_phase_margin | at least 45 deg | 142.2 | 142.8 | 147.3 | 133.1 | schematic |
 | bias_start_up | at least 0.5 | 1 | 1 | 1 | 1 | schematic, LNA and mixer extracted |
 | lna_start_up | at least 0.5 | 1 | 1 | 1 | 1 | schematic, LNA and mixer extracted |
-| bb_cm_start_up | at most 50 mV | 3.917 | 10.71 | 5.397 | 12.51 | schematic, LNA and mixer extracted |
+| bb_cm_start_up | at most 50 mV | 0.7128 | 7.905 | 0.2074 | 3.624 | schematic, LNA and mixer extracted |
 | logic_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
 | logic_route | at most 0 | 0 |  |  |  | routed logic |
-| logic_setup_slack | at least 0 ns | 28.94 |  |  |  | routed logic |
+| logic_setup_slack | at least 0 ns | 28.93 |  |  |  | routed logic |
 | logic_hold_slack | at least 0 ns | 0.1242 |  |  |  | routed logic |
-| input_match | at most -10 dB | -14.45 / -14.07 | -16.37 / -14.48 | -16.57 / -16.33 | -13.22 / -12.14 | extracted core |
-| offset_held_i | -3 to 3 mV | -0.96 to 1.27 | -0.973 to 1.55 | -1.14 to 1.16 | -0.865 to 1.11 | extracted core |
-| offset_held_q | -3 to 3 mV | -1.12 to 1.42 | -1.09 to 1.41 | -1.12 to 1.35 | -0.7 to 1.01 | extracted core |
-| iq_phase_error_cold | -2 to 2 deg |  |  |  | -2.89 to 2.48 | extracted core |
-| pair_spacing | -2 to 2 deg | -0.0409 to 2.07 |  |  |  | extracted core |
+| input_match | at most -10 dB | -13.81 / -14.02 | -15.89 / -15.37 | -16.47 / -15.77 | -12.9 / -12.72 | extracted core |
+| offset_held_i | -3 to 3 mV | not measured |  |  |  | extracted core |
+| offset_held_q | -3 to 3 mV | not measured |  |  |  | extracted core |
+| iq_phase_error_cold | -2 to 2 deg |  |  |  | -1.46 to 0.826 | extracted core |
+| pair_spacing | -2 to 2 deg | -0.518 to 1.71 |  |  |  | extracted core |
 | bias_start_up_codes | at least 0.5 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | schematic, LNA and mixer extracted |
 | lna_start_up_codes | at least 0.5 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | schematic, LNA and mixer extracted |
-| bb_cm_start_up_codes | at most 50 mV | 3.917 / 5.392 / 2.246 / 3.917 | 10.71 / 1.731 / 30.19 / 10.71 | 5.397 / 6.369 / 4.394 / 5.397 | 12.51 / 13.37 / 11.7 / 12.51 | schematic, LNA and mixer extracted |
-| power_every_corner | reported (stretch) | 11.51 | 11.15 | 13.94 | 6.36 | extracted core |
-| power_in_reset | reported (stretch) | 4.562 | 4.373 | 5.65 | 2.652 | extracted core |
-| clk2x_input_capacitance | reported (stretch) | 20.54 | 19.11 | 21.52 | 19.25 | extracted core |
+| bb_cm_start_up_codes | at most 50 mV | 0.7128 / 0.2354 / 1.673 / 0.7128 | 7.905 / 4.316 / 12.64 / 7.905 | 0.2074 / 0.8929 / 0.4604 / 0.2074 | 3.624 / 4.308 / 2.943 / 3.624 | schematic, LNA and mixer extracted |
+| logic_output_edges | at most 0 | 0 |  |  |  | routed logic |
+| power_every_corner | reported (stretch) | 12.79 | 12.16 | 15.55 | 7.367 | extracted core |
+| power_in_reset | reported (stretch) | 5.779 | 5.191 | 7.458 | 3.471 | extracted core |
+| clk2x_input_capacitance | reported (stretch) | 38.65 | 35.7 | 40.37 | 36.06 | extracted core |
 | bias_trim_up | 1.1 to 1.16 | 1.135 | 1.136 | 1.134 | 1.139 | schematic |
 | bias_trim_down | 0.84 to 0.9 | 0.8638 | 0.8629 | 0.864 | 0.8602 | schematic |
 | bias_trim_both | 0.98 to 1.02 | 1 | 1 | 1 | 1 | schematic |
-| npath_return_path | at most 60 ohm | 46.17 |  |  |  | extracted core |
+| npath_return_path | at most 60 ohm | 44.39 |  |  |  | extracted core |
 | hold_release | at most 0 | 0 | 0 | 0 | 0 | extracted core |
-| nf_channel_edge | at most 8 dB (stretch) | 9.131 | 11.49 | 7.61 | 8.772 | schematic, LNA and mixer extracted |
+| nf_channel_edge | at most 8 dB (stretch) | 9.307 | 11.5 | 7.809 | 9.02 | schematic, LNA and mixer extracted |
 | sar_bench_verilator | at most 0 | 0 |  |  |  | RTL in Verilator |
-| model_gain | at least 18 dB | 26.99 |  |  |  | model |
+| model_gain | at least 18 dB | 27.03 |  |  |  | model |
 <!-- end of results table -->
 
 ## Integration

@@ -9,7 +9,7 @@ and are not repeated in CI, unless a bench is named.
 | Block | Design |
 |---|---|
 | lna | An NMOS of 390u/0.13u in 26 fingers with its gate on RFIN self-biases through Rf (2u x 3u rppd, about 420 ohm) at about 0.51 V. The PMOS (150u, 12 fingers) is AC-coupled from RFIN through 2 pF and biased from a diode fed by IB, so its current is mirrored 100:1 from the bias block's 50 uA. EN low pulls the PMOS gate to VDD. Cc (6 pF) couples the drains to the mixer. The wide NMOS and the lower Rf bring S11 under -10 dB with the mixer attached at the slow, cold corner, where IB falls to 27 uA. The layout keeps IN and OUT short, Rf beside the devices, and each finger contacted at both ends (about 1.9 ohm of gate resistance at IN, by hand from the kit's sheet resistance). |
-| phase_gen | CLK2X feeds a splitter whose true path is three inverters and whose complement path is a transmission gate and two inverters, with weak cross-coupled inverters at each stage. A differential static master-slave divider gives the 50% levels. Each rail is written by its own clocked inverter, and each complement rail is held by a weak static inverter from its true rail, so the two rails of a latch can never stay equal. Each phase has an AND-OR-invert gate with the clock device next to the output, so both pulse edges come from the splitter, and HOLD as the OR input. HOLD also resets the divider. Three tapered inverters drive each switch gate. The complement path's last two inverters are trimmed against the true path's (the last 10% stronger NMOS and 6% weaker PMOS, the middle one at 98%), so that clkb's high half equals clk's low half and both edge kinds cross within 0.7 ps at tt, ss_1v08_m40C and ff_1v32_m40C. The latches are sized to reach the rail before the gates' clock edge at ss_1v08_m40C, because each latch closes on the edge at which its outputs are used. The splitter, the gates and the first two driver stages are sized for the I/Q error's sigma at ss_1v08_m40C. The kit draws gate length per instance (2 nm sigma at any area), so every PMOS in the clock and pulse paths is a separate instance of 2u to 4u fingers. The cell is drawn in three row pairs (splitter, gates and latches, drivers) with the complement path mirroring the true one and the four LO outputs leaving on equal Metal5 wires between VSS shields. |
+| phase_gen | CLK2X feeds a splitter whose true path is three inverters and whose complement path is a transmission gate and two inverters, with weak cross-coupled inverters at each stage. A differential static master-slave divider gives the 50% levels. Each rail is written by its own clocked inverter, and each complement rail is held by a weak static inverter from its true rail, so the two rails of a latch can never stay equal. Each phase has an AND-OR-invert gate with the clock device next to the output, so both pulse edges come from the splitter, and HOLD as the OR input. HOLD also resets the divider. Three tapered inverters drive each switch gate. The complement path's last two inverters are trimmed against the true path's (the last 10% stronger NMOS and 6% weaker PMOS, the middle one at 98%), so that clkb's high half equals clk's low half and both edge kinds cross within 0.7 ps at tt, ss_1v08_m40C and ff_1v32_m40C (phase_gen's own configuration, extracted, clean-clone run of 3f55d3e). The latches are sized to reach the rail before the gates' clock edge at ss_1v08_m40C, because each latch closes on the edge at which its outputs are used. The splitter, the gates and the first two driver stages are sized for the I/Q error's sigma at ss_1v08_m40C. The kit draws gate length per instance (2 nm sigma at any area), so every PMOS in the clock and pulse paths is a separate instance of 2u to 4u fingers. The cell is drawn in three row pairs (splitter, gates and latches, drivers) with the complement path mirroring the true one and the four LO outputs leaving on equal Metal5 wires between VSS shields. |
 | mixer | Four NMOS switches of 50u/0.18u (about 27 ohm at tt). 81 pF of MIM across each baseband pair sets the N-path pole, and 20 pF from each baseband node to VSS returns the RF current while the opposite switch is open. In the layout the twenty switch fingers sit in two rows in phase order 0, 90, 90, 180, 180, 270, 270, 0, 0, 90 (the second row turned by 180 degrees) with a dummy at each end, the LO wires are nested L shapes of equal length between VSS shields, and the MIM units form one array with I on the left and Q mirrored on the right of the RF axis. |
 | bb_amp | R1 = 500 ohm, Rf = 1.61 kohm, Cf = 6.2 pF (a 16 MHz pole). The first stage is a 600u/1.5u PMOS pair on a 400 uA tail. Each branch of about 210 uA is shared by a fixed NMOS load of 72 uA that tracks the tail through a replica, a CMFB-controlled load of 110 uA and the DAC, with a 10 uA pull-up that covers the DAC's common-mode current. The fixed load's bias is a 1:4 copy of the load and its resistor, which keeps VBN low enough for the tail replicas to stay saturated at ff_1v08_85C with BIAS 01. The CMFB tail is 160 uA from the same IB as the input tail and reaches the controlled loads through a 1:1.5 mirror, so they can move from 0 to 240 uA, which covers the spread of the bias currents over corners, crossings and BIAS codes. The second stage is NMOS common source with Miller compensation. The CMFB pair is 40u/0.5u and senses the outputs through 20 kohm with 1 pF of feed-forward, and compares with VCM. |
 
@@ -23,7 +23,7 @@ above the LO. The cg bench checks this as the sideband ratio.
 | cal_dac | Six binary-weighted NMOS sinks of 1u/6u units, one multi-finger device per bit, each steered to OUTP when its bit is high. One extra unit always on OUTN centres code 32. The reference diode has 56 units for the 10 uA from the bias block, so a code step moves one 0.18 uA unit from one side to the other, 0.125 mV referred to the amplifier input, for a range of +/-4 mV. Raising the code lowers the amplifier's differential output. |
 | cal_mux | Transmission gates, 4u NMOS and 2u PMOS. SEL low passes I. |
 | comparator | A PMOS preamplifier (160u/1u pair on 20 uA, 29 kohm rppd loads, gain near 9) drives a StrongARM with a 32u/1u PMOS input pair, reset to VSS while CLK is low, and a NAND SR latch behind matched inverters. The preamplifier keeps the StrongARM's kickback off cal_mux and divides the StrongARM's offset, which leaves an offset sigma near 0.5 mV. Its loads are the same rppd as the bias reference, so gain and output common mode hold over resistor corners. OUT is high when INP is above INN. |
-| cal_sar | A two-stage reset synchroniser, then twelve decisions, I from MSB to LSB and then Q. The trial code is applied on a rising CALCLK edge, CMP_CLK strobes in the low half, and the decision is taken on the next rising edge. DONE rises on the 15th edge and releases HOLD and the LNA. Each output leaves through a kit buffer that the flow sizes for edges of at most 0.1 ns at the slow corner into the pin and its route, buf_16 on LO_HOLD (149 fF), SEL_Q and LNA_EN. |
+| cal_sar | A two-stage reset synchroniser, then twelve decisions, I from MSB to LSB and then Q. The trial code is applied on a rising CALCLK edge, CMP_CLK strobes in the low half, and the decision is taken on the next rising edge. DONE rises on the 15th edge and releases HOLD and the LNA. Each output leaves through a kit buffer that the flow sizes for edges of at most 0.1 ns at the slow corner into the pin and its route, buf_16 on LO_HOLD (149 fF: 113 fF of pin from a one-off `make logic-loads` at tt with phase_gen extracted, and an estimated route), SEL_Q and LNA_EN. |
 
 ## Bias
 

@@ -347,7 +347,8 @@ replaces says so in its first line. Runs named one-off were made during design a
   pulse centres: 2.63 ps as it was, 3.30 ps with the latches doubled alone, 1.34 ps with
   everything doubled in 2u fingers, 1.44 ps in 4u fingers, 1.20 ps with the second driver stage
   doubled too. At tt the same figure is 1.27 ps before and 0.96 ps after.
-- phase_gen's power at 928 MHz rose by 1.2 mW, to 12.74 mW for the chain at tt.
+- phase_gen's power at 928 MHz rose by 1.2 mW, to 12.74 mW for the chain at tt (one-off power run,
+  extracted core); 12.79 mW in the clean-clone run of 3f55d3e with the reset devices below.
 
 ## Splitter duty skew
 - Seen: clkb's high half was 6 to 13 ps longer than clk's low half (edge pairs +5.3/-1.1 ps at tt,
@@ -392,8 +393,9 @@ replaces says so in its first line. Runs named one-off were made during design a
   apart from their complementary relation, and the 0.6u static keeper could not restore it
   against the stack, so master and master_bar both settled low and the divider stopped.
 - Fix: the reset devices, HOLD's inverter and every keeper doubled with the stacks. The hold bench
-  passes at the four corners and the sweep at both of its corners (one-off runs), and the phase
-  rows did not move by more than 0.05 degree.
+  passes at the four corners and the sweep at both of its corners (one-off runs, extracted
+  phase_gen and mixer), and the phase rows did not move by more than 0.05 degree (one-off
+  `signoff sim` of signoff/phase_gen.toml).
 
 ## Calibration search stopped on a timestep too small
 - Seen: in the clean-clone run of 3f55d3e the search deck of one cal run (ss_1v08_85C, sample 11)
@@ -403,3 +405,23 @@ replaces says so in its first line. Runs named one-off were made during design a
   regenerates, and began with the logic's output buffers in the deck.
 - Fix: the search deck integrates with Gear's method at the 4 ns limit. Both failing samples
   complete with it (one-off runs); the cal bench was not rerun in full with it.
+
+## The LO90/LO270 fault no longer reached the extraction
+- Seen: after the phase_gen resize, the planted swap of LO90 and LO270 left the I/Q error of the
+  extracted phase_gen at -0.10 to -0.41 degree, so the fault entry failed (one-off `signoff run`
+  of signoff/phase_gen.toml).
+- Cause: the layout labelled each output column with a fixed port name, not with the net of its
+  driver in the device list, so the patched list changed the schematic only. The earlier layout
+  had shown the swap only through LVS's choice between the symmetric output nets.
+- Fix: each LO output is labelled with its driver's drain net from the device list. The fault reads
+  about 180 degrees again and the entry passes (clean-clone run of 3f55d3e).
+
+## Model bench refused its transistor fit at the slow, cold corner
+- Seen: in the clean-clone rehearsal run of 9ed737c the model bench stopped at ss_1v08_m40C: the
+  fit of the transistor run's second step over 400 to 550 ns moved by just over 1% in its later
+  window, so model_agreement had no value there.
+- Cause: a slow creep in the chain's response, of the kind that keeps cg on averages (Stepped-tone
+  figures read before the N-path had settled). It is not explained yet.
+- Fix: the transistor run lasts 600 ns and its second step is read from 450 ns. The bench passes
+  at all four corners (0.30 to 0.43 dB, clean-clone run of 3f55d3e).
+
