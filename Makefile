@@ -20,7 +20,7 @@ need_python = $(if $(shell $(1) -c "import $(2)" 2>/dev/null && echo yes),,$(err
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOOPS := build/netlist/bb_amp_loop.spice build/netlist/lna_loop.spice
 
-.PHONY: all netlists rtl gds layout-images schematics check-schematics test check-meas signoff rx crossings trim-compare settle-records bias-cg \
+.PHONY: all netlists rtl gds layout-images schematics check-schematics test check-meas signoff rx crossings trim-compare settle-records settle-report bias-cg \
 	model-params model-response model-calibration power-blocks logic-loads hold-sweep clean
 
 all: netlists rtl gds
@@ -143,8 +143,11 @@ trim-compare: all
 	mv build/trim_compare/offset_trim.md doc/offset_trim.md
 
 # cg and cal as CI runs them, beside the same benches long enough to settle (3 us of stepped tone,
-# 400 ns of reception), at tt and ss_1v08_m40C with 4 samples. Outside CI: about 250 CPU minutes.
+# 400 ns of reception), at tt and ss_1v08_m40C: cg with no mismatch, cal with 4 samples. cg runs
+# apart from cal, because --samples would draw every bench, the 3 us cg too. Outside CI: about
+# 290 CPU minutes. `make settle-report` rewrites the record from the runs in SETTLE_RUNS.
 SETTLE_JOBS ?= $(shell nproc)
+SETTLE_RUNS ?= build/settle/run_cg build/settle/run_cal
 settle-records: all
 	@mkdir -p build/settle doc/records
 	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches meas layout || echo ' with uncommitted changes')" > build/settle/commit.txt
@@ -156,12 +159,19 @@ settle-records: all
 	  printf '\n[[spec]]\nname = "cg_long_gain"\nfigure = "cg_long.gain_db"\nstretch = true\nat = { flo = 928e6 }\n'; \
 	  printf '\n[[spec]]\nname = "cal_long_offset"\nfigure = "cal_long.offset_i_mv"\nstretch = true\nsamples = 16\nstatistic = "3sigma"\n'; \
 	  printf 'corners = ["tt_1v20_27C", "ss_1v08_m40C"]\n'; } > build/settle/leemix.toml
-	signoff sim build/settle/leemix.toml cg cg_long cal cal_long --corner tt_1v20_27C,ss_1v08_m40C --at flo=928e6 \
-	    --samples 4 -j $(SETTLE_JOBS) --out build/settle/run | tee build/settle/run.log
+	rm -rf $(SETTLE_RUNS)
+	signoff sim build/settle/leemix.toml cg cg_long --corner tt_1v20_27C,ss_1v08_m40C --at flo=928e6 \
+	    --samples 0 -j $(SETTLE_JOBS) --out build/settle/run_cg | tee build/settle/run_cg.log
+	signoff sim build/settle/leemix.toml cal cal_long --corner tt_1v20_27C,ss_1v08_m40C --at flo=928e6 \
+	    --samples 4 -j $(SETTLE_JOBS) --out build/settle/run_cal | tee build/settle/run_cal.log
+	$(MAKE) settle-report
+
+settle-report:
+	test -f build/settle/commit.txt
 	{ printf '# Settled figures\n\nThis record is written by `make settle-records` (tools/settle_compare.py); edit those, not the record.\n\n'; \
-	  printf 'From commit %s, %s: cg and cal as CI runs them, against cg with 1 us steps and cal with 400 ns of reception, at 928 MHz, phase_gen and mixer extracted, the other blocks from their schematics, samples 1 to 4 of each corner.\n\n' \
+	  printf 'From commit %s, %s: cg and cal as CI runs them, against cg with 1 us steps and cal with 400 ns of reception, at 928 MHz, the LNA, phase_gen and mixer extracted, the other blocks from their schematics, cg with no mismatch and cal at samples 1 to 4 of each corner.\n\n' \
 	      "$$(cat build/settle/commit.txt)" "$$(date -u +%Y-%m-%d)"; \
-	  $(PYTHON) tools/settle_compare.py build/settle/run; } > build/settle/settling.md
+	  $(PYTHON) tools/settle_compare.py $(SETTLE_RUNS); } > build/settle/settling.md
 	mv build/settle/settling.md doc/records/settling.md
 
 # cg at BIAS 01 and 10 at the two extreme corners, with the BIAS pins driven from the supply.

@@ -37,3 +37,19 @@ def test_missing_long_run_or_figure_fails(tmp_path):
     with pytest.raises(ValueError, match="printed no sideband_db"):
         settle_compare.compare(tmp_path)
     assert settle_compare.main([str(tmp_path)]) == 1
+
+
+def test_runs_split_over_two_folders(tmp_path):
+    cg, cal = tmp_path / "cg", tmp_path / "cal"
+    write_run(cg, "cg", "tt_1v20_27C_flo_928000000.0", "post.log", {"gain_db": 26.0, "sideband_db": 40.0})
+    write_run(cg, "cg_long", "tt_1v20_27C_flo_928000000.0", "post.log", {"gain_db": 26.3, "sideband_db": 41.0})
+    write_run(cal, "cal", "tt_1v20_27C_sample_2", "command.log", {"offset_i_mv": -0.2, "offset_q_mv": 0.4})
+    write_run(cal, "cal_long", "tt_1v20_27C_sample_2", "command.log", {"offset_i_mv": 0.2, "offset_q_mv": 0.5})
+    for order in ([cg, cal], [cal, cg]):
+        rows = {(bench, figure): row for bench, _, figure, *row in settle_compare.compare(order)}
+        assert rows[("cg", "gain_db")][2] == pytest.approx(-0.3)
+        assert rows[("cal", "offset_i_mv")][2] == pytest.approx(-0.4)
+    assert settle_compare.main([str(cg), str(cal)]) == 0
+    write_run(cal, "cg", "tt_1v20_27C_flo_928000000.0", "post.log", {"gain_db": 26.0, "sideband_db": 40.0})
+    with pytest.raises(ValueError, match="in two of the folders"):
+        settle_compare.compare([cg, cal])

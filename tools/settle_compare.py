@@ -14,16 +14,28 @@ PAIRS = [
 ]
 
 
+def folders_of(run):
+    """One --out folder, or a list of them."""
+    return [run] if isinstance(run, (str, os.PathLike)) else list(run)
+
+
 def runs(run, bench, log):
-    """Figures of every run of a bench, by the run's folder name."""
-    paths = sorted(glob.glob(os.path.join(run, "spec", bench, "*", log)))
-    if not paths:
-        raise ValueError(f"{run}: no runs of {bench}")
-    return {os.path.basename(os.path.dirname(path)): read_sample(path) for path in paths}
+    """Figures of every run of a bench in the --out folders, by the run's folder name."""
+    found = {}
+    for folder in folders_of(run):
+        for path in sorted(glob.glob(os.path.join(folder, "spec", bench, "*", log))):
+            name = os.path.basename(os.path.dirname(path))
+            if name in found:
+                raise ValueError(f"{folder}: {bench} at {name} is in two of the folders")
+            found[name] = read_sample(path)
+    if not found:
+        raise ValueError(f"{', '.join(map(str, folders_of(run)))}: no runs of {bench}")
+    return found
 
 
 def compare(run):
-    """Rows of (bench, run name, figure, CI value, long value, difference, allowed)."""
+    """Rows of (bench, run name, figure, CI value, long value, difference, allowed), from one --out
+    folder or a list of them."""
     rows = []
     for short, long, log, names in PAIRS:
         short_runs, long_runs = runs(run, short, log), runs(run, long, log)
@@ -49,7 +61,7 @@ def table(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the --out folder of the signoff sim run")
+    parser.add_argument("run", nargs="+", help="the --out folders of the signoff sim runs")
     args = parser.parse_args(argv)
     try:
         print(table(compare(args.run)), end="")

@@ -260,3 +260,24 @@ What was done for the time since the first cut:
   instead of three.
 - The phase bench records 16 ns with a 5 ps step cap instead of 20 ns with 2 ps.
 - The configurations run side by side in `make test`.
+
+Tried for the time and not taken (one-off runs of commit 8c589c0's decks at tt_1v20_27C and
+928 MHz, LNA, phase_gen and mixer extracted; iteration counts from ngspice's rusage, since the CPU
+seconds of runs that shared the cores are not comparable):
+- A looser time-step tolerance. With trtol 14 and 20 in place of 7, cg took 205,461 and 177,505
+  iterations against 256,022, and read its gain within 0.015 dB (26.642 and 26.650 dB against
+  26.656 dB), but the sideband ratio read 35.6 and 46.0 dB against 45.0 dB, and with trtol 14 the
+  reception offsets of cal samples 1 to 4 moved by up to 0.24 mV.
+- CLK2X as a B source drawing the same 30 ps trapezoid as the pulse source, without the pulse
+  source's four breakpoints a period. On 40 ns of cg the accepted time points fell from 2,391 to
+  1,331 and the iterations from 11,989 to 8,473, and the whole cg run took 177,690 iterations.
+  But its gain read 26.86 dB against 26.66 dB, and the reception offset of cal sample 3 read
+  -0.18 and 0.83 mV (I and Q) against 0.33 and 0.39 mV with the pulse source. The same reception
+  at reltol 1e-4 read 0.37 and 0.38 mV with the pulse source and 0.40 and 0.40 mV with the B
+  source, so the breakpoints carry the accuracy at the edges, and the CI deck's reception offset
+  there is within 0.05 mV of the tighter run.
+- Tanh-shaped clock edges of 29 ps from 10 to 90%: as fast, but it is another waveform, and it
+  moved the gain by 0.14 dB.
+- phase_gen's NMOS fingers up to 4 um (282 extracted devices to 229, signoff/phase_gen.toml on the
+  changed layout): the splitter's skew moved to 1.7 to 4.9 ps at the row's three corners (4.9 ps at
+  ss_1v08_m40C) against at most 1 ps, and 3-finger widths fell off the 5 nm grid (DRC).
