@@ -145,7 +145,7 @@ trim-compare: all
 # cg and cal as CI runs them, beside the same benches long enough to settle (3 us of stepped tone,
 # 400 ns of reception), at tt and ss_1v08_m40C: cg with no mismatch, cal with 4 samples. cg runs
 # apart from cal, because --samples would draw every bench, the 3 us cg too. Outside CI: about
-# 290 CPU minutes. `make settle-report` rewrites the record from the runs in SETTLE_RUNS.
+# 300 CPU minutes. `make settle-report` rewrites the record from the runs in SETTLE_RUNS.
 SETTLE_JOBS ?= $(shell nproc)
 SETTLE_RUNS ?= build/settle/run_cg build/settle/run_cal
 settle-records: all

@@ -243,8 +243,10 @@ Each case below names the bench, run or test that covers it, or the later part t
        disagreed with its own later window by 0.4 to 2.2 mV at ss_1v08_m40C, where a slower
        settling remains (Design failures, "Reception offset not settled after 100 ns"). The
        figure is still the 50 ns average.
-     - Open, in signoff/pending (reception_offset_settled). `make settle-records` compares the CI
-       figure with 400 ns of reception.
+     - Open, in signoff/pending (reception_offset_settled). `make settle-records` on commit
+       8c589c0 (doc/records/settling.md) set the CI figure beside 400 ns of reception: within
+       0.16 mV at tt_1v20_27C for four samples, and at ss_1v08_m40C seven of eight figures within
+       0.24 mV and one 0.56 mV away.
    * - R4.3
      - The stepped-tone solve averaged 150 to 250 ns after each step, so the gain read low and a
        residue of the previous step read as image. rej opened its 20 MHz window 100 ns after the
@@ -257,8 +259,9 @@ Each case below names the bench, run or test that covers it, or the later part t
        where the outputs creep through the first 300 ns (Design failures, "Stepped-tone figures read
        before the N-path had settled").
      - meas/settle.py with tests/test_settle.py and tests/test_gain.py; rej, rx and model. cg stands
-       in signoff/pending (stepped_tone_settled); `make settle-records` compares it with 1 us steps
-       and has not been run yet.
+       in signoff/pending (stepped_tone_settled): `make settle-records` on commit 8c589c0
+       (doc/records/settling.md) read its gain 0.13 dB under the 1 us steps at tt_1v20_27C and
+       0.48 dB under them at ss_1v08_m40C, where each step settles as one pole of about 56 ns.
    * - R4.4
      - Each pair's spacing from 180 degrees was never judged, and the splitter's two paths (three
        inverters against a transmission gate and two inverters) match at tt only.
@@ -288,7 +291,8 @@ Each case below names the bench, run or test that covers it, or the later part t
      - serious
      - The bias deck prints each block's current at the four codes at every corner, with rows on
        the step (+13.5% and -13.6% at tt), and startup runs at each code at every corner and at
-       the seven crossings. cg at 01 and 10 at the extreme corners is `make bias-cg`. At
+       the seven crossings. cg at 01 and 10 at the extreme corners is `make bias-cg` (on commit
+       8c589c0: 24.26 to 27.88 dB, doc/records/bias_cg.md). At
        ff_1v08_85C_rbcs with code 01 the common mode first missed (82.8 mV) because bb_amp's
        tail replicas left saturation; the fixed-load bias and the CMFB mirror were changed
        (Design failures, "BIAS 01 at the fast, hot, low-resistor crossing").

@@ -155,10 +155,11 @@ N-path had settled"); the fits were not repeated on this run.
 ![Conversion gain over the band](img/gain_band.png)
 
 Gain against the offset of the tone from the LO, from the model at tt (`make model-response` on
-commit bf50025, doc/records/model_response.md), with the transistor figures at the LO (cg) and at
-20 MHz (cg less rej) on it. The model puts the -3 dB offset at 2.86 MHz and gives 20.22 dB of
+commit 8c589c0, doc/records/model_response.md), with the transistor figures at the LO (cg) and at
+20 MHz (cg less rej) on it. The model puts the -3 dB offset at 2.86 MHz and gives 20.39 dB of
 rejection at 20 MHz, where rej gives 19.83 dB on the transistors. The model's settled gain at the
-LO is 26.96 dB, and its stepped tone read by the fit (model_gain) gives 26.99 dB. cg on the
+LO is 27.01 dB, and its stepped tone read by the fit (model_gain, `make model-params` on the same
+commit) gives 27.03 dB. cg on the
 transistors averages its steps and reads 26.72 dB at tt at 928 MHz.
 
 ![Baseband response](img/baseband_response.png)

@@ -212,6 +212,10 @@ replaces says so in its first line. Runs named one-off were made during design a
   where the outputs still creep through the first 300 ns. Every step at 928 MHz, and the second and
   third steps at 863 MHz, agreed within 0.9%. cg averages its steps as before and stands in
   signoff/pending.
+- Measured since: `make settle-records` on commit 8c589c0 (doc/records/settling.md) read cg's gain
+  at 928 MHz 0.13 dB under its 3 us version at tt_1v20_27C and 0.48 dB under it at ss_1v08_m40C.
+  In that 3 us run at ss_1v08_m40C, what is left of each step falls to 0.41 to 0.44 of itself every
+  50 ns (one pole of about 56 ns) through the second and third steps.
 
 ## Layout scripts broke each other in parallel fault builds
 - Seen: in the clean-clone rehearsal run of d9ba0d2 the fault lna_rf_fifth_model could not build its
