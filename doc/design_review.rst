@@ -151,14 +151,15 @@ Each case below names the bench, run or test that covers it, or the later part t
        offset that the running LO adds in reception, about 0.9 mV sigma at tt on the schematic, which
        one-off reception runs with mismatch in one block at a time trace to phase_gen (about 0.7 mV)
        and the mixer switches (about 0.25 mV). The calibration holds the LO and cannot see it, so it
-       stays as the largest part of the residual in reception. With the extracted core at tt, mean
-       plus 3 sigma over 16 samples goes from 3.1 and 3.6 mV at code 32 to 1.7 and 1.9 mV with the LO
-       held, and from 2.8 and -4.3 mV to 2.7 and -2.6 mV in reception (I and Q), and at ss_1v08_85C
-       from 3.4 and 3.8 mV to 2.0 and 1.8 mV held, and from -2.7 and -3.4 mV to -1.8 and -1.9 mV in
+       stays as the largest part of the residual in reception. In `make trim-compare` on commit 8c589c0
+       (doc/offset_trim.md, extracted core), the end of mean +/- 3 sigma over 16 samples at tt goes
+       from -2.83 and 4.62 mV at code 32 to 2.06 and 2.10 mV with the LO held, and from -2.07 and
+       3.16 mV to 1.77 and 1.54 mV in reception (I and Q), and at ss_1v08_85C from -2.65 and
+       4.69 mV to 1.74 and 1.75 mV held, and from 2.00 and 2.95 mV to 2.00 and -1.25 mV in
        reception.
      - cal at every corner, 16 samples, which prints the code-32 and trimmed outputs held and in
        reception. `make trim-compare` (the note Offset before and after trim) compares code 32 with the
-       codes found in both states at tt and ss_1v08_85C.
+       codes found in both states at the four corners.
    * - C3
      - The power-up sequence read 23.8 dB against 25.9 dB from cg at tt, because its phase steps were
        200 ns long and the first began at release.
@@ -232,8 +233,9 @@ Each case below names the bench, run or test that covers it, or the later part t
        search's (draw_check_uv). Rows of the project offset_held_i and offset_held_q hold the
        offset with the LO held at the codes found to 3 mV at mean plus 3 sigma, 16 samples, every
        corner. `make trim-compare` now covers the four corners.
-     - cal at every corner (offset_held_i, offset_held_q, the draw check), tests/test_cal.py. The
-       four-corner trim-compare record has not been run yet (signoff/pending).
+     - cal at every corner (offset_held_i, offset_held_q, the draw check), tests/test_cal.py;
+       `make trim-compare` on commit 8c589c0 (doc/offset_trim.md), 16 samples at each of the four
+       corners.
    * - R4.2
      - The reception offset is averaged 50 to 100 ns after release while the N-path settles with
        tau 40 to 58 ns, so part of a step is still to come.

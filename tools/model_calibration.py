@@ -172,7 +172,7 @@ def note(source, corner, flo, supply, parameters, step, runs, seconds):
         f"<!-- {GENERATED}; edit the tool, not this note -->",
         "# Calibration of the real-number model over random offsets",
         "",
-        f"We ran the power-up calibration of model/leemix_model.sv, with the unchanged rtl/cal_sar.sv inside, "
+        f"The power-up calibration of model/leemix_model.sv, with the unchanged rtl/cal_sar.sv inside, ran "
         f"for {count} random draws of the amplifiers' input offsets and of the comparator offset. Each draw has "
         f"its own model instance in one Icarus simulation of model/model_calibration_tb.sv, so all runs share "
         f"CALCLK (10 MHz, first rising edge at 100 ns) and RST_N (released at 120 ns).",
@@ -292,7 +292,7 @@ def main(argv=None):
         with open(os.path.join(args.out, "model_calibration.md"), "w") as handle:
             text = note(args.params, corner, flo, supply, parameters, args.step, runs, seconds)
             if args.run:
-                text = text.replace("\n\nWe ran ", f"\n\n{args.run} We ran ", 1)
+                text = text.replace("\n\nThe power-up calibration ", f"\n\n{args.run} The power-up calibration ", 1)
             handle.write(text)
         print(f"model_calibration: {args.runs} runs in {time.monotonic() - start:.0f} s, {seconds:.0f} s of CPU")
     except (OSError, ValueError, RuntimeError) as error:

@@ -116,28 +116,27 @@ The figures here come from the same run as the table above.
   splitter's duty error moves the I and Q pulse widths, and its skew the I/Q phase.
 - CALCLK and RST_N go to the calibration logic only. With RST_N low, HOLD holds the four phases
   high and the LNA is off, but CLK2X still drives the splitter, which is most of the reset power.
-- The LNA takes 5.8 mW of the chain's power at tt (power by block below, a record made before
-  phase_gen was resized, which added about 1.2 mW to phase_gen).
+- The LNA takes 5.8 mW of the chain's 12.8 mW at tt, and phase_gen 4.2 mW (power by block
+  below).
 
 ## Power by block
 
-From `make power-blocks` on commit a68230d (doc/records/power_blocks.md), before this round's
-phase_gen and bb_amp changes, at tt_1v20_27C with the
-LO at 928 MHz, the LNA, phase_gen and the mixer extracted. Each block has its own supply source in a
-copy of the power deck, and the total equals the power row.
+From `make power-blocks` on commit 456259c (doc/records/power_blocks.md), whose cells are those of
+8c589c0, at tt_1v20_27C with the LO at 928 MHz, the LNA, phase_gen and the mixer extracted. Each
+block has its own supply source in a copy of the power deck, and the total equals the power row.
 
 | Block | Power, mW |
 |---|---|
 | bias | 0.087 |
 | lna | 5.829 |
-| phase_gen | 2.897 |
+| phase_gen | 4.180 |
 | bb_amp I | 1.330 |
 | bb_amp Q | 1.330 |
 | cal_dac I | 0.000 |
 | cal_dac Q | 0.000 |
 | cal_mux | 0.000 |
 | comparator | 0.036 |
-| Total | 11.509 |
+| Total | 12.791 |
 
 cal_dac's bit currents are sunk from bb_amp's first-stage loads, so they are counted in bb_amp.
 
@@ -189,9 +188,9 @@ CLK2X running) at 27 ns, which is drawn here at DONE. The trace is mismatch samp
 ![Calibration search, release and reception](img/calibration.png)
 
 The offset left by the calibration in reception, over 1,000 random offsets on the model at tt
-(`make model-calibration` on commit bf50025, doc/records/model_calibration.md, with the parameters
-of the resized LNA). Mean plus 3 sigma is 1.70 mV on I and 1.98 mV on Q, and every run raised DONE
-on clock 15. The model
+(`make model-calibration` on commit 8c589c0, doc/records/model_calibration.md, with the parameters
+of the model bench's block simulations at tt). Mean plus 3 sigma is 1.69 mV on I and 1.96 mV on Q,
+and every run raised DONE on clock 15. The model
 has no offset from the running LO, which on the transistors is the larger part of what the cal bench
 finds in reception, so this plot shows what the search and the DAC leave.
 

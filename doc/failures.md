@@ -408,7 +408,8 @@ replaces says so in its first line. Runs named one-off were made during design a
 - Cause: not found in full. Both stops follow the buffered CMP_CLK edge while the comparator
   regenerates, and began with the logic's output buffers in the deck.
 - Fix: the search deck integrates with Gear's method at the 4 ns limit. Both failing samples
-  complete with it (one-off runs); the cal bench was not rerun in full with it.
+  complete with it (one-off runs), and so did all 64 runs of `make trim-compare` on commit 8c589c0,
+  16 samples at each of the four corners.
 
 ## The LO90/LO270 fault no longer reached the extraction
 - Seen: after the phase_gen resize, the planted swap of LO90 and LO270 left the I/Q error of the

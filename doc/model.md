@@ -132,8 +132,8 @@ RF node carries charge from one path into the next at each quarter.
 
 ## Large signals
 
-We swept a tone 5 MHz above the LO at RFIN, about RFIN_DC, in Icarus with the parameters of
-snap_gain, and took the gain of I + jQ at the offset over 300 to 700 ns after DONE
+A tone 5 MHz above the LO at RFIN, about RFIN_DC, was swept in Icarus with the parameters of
+snap_gain, and the gain of I + jQ taken at the offset over 300 to 700 ns after DONE
 (tests/test_model_pins.py runs the same sweep). The gain at 5 MHz is 6 dB below the gain at the LO
 because the baseband response falls from 2.8 MHz (doc/records/model_response.md).
 
