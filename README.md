@@ -48,13 +48,10 @@ of `make rx` and doc/plots.py). `.ci/run` installs the Python packages and check
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 3f55d3e (2026-12-21), with
-`signoff run signoff/leemix.toml` and the other configurations beside it. In that run one cal
-sample (ss_1v08_85C, sample 11) stopped on a timestep too small in the search deck, so the cal
-rows were not measured there; a rerun of the cal bench alone at every corner with the search deck's step limit at 2 ns
-(commit a85b901) stopped the same way on another sample (tt_1v20_27C, sample 12). The search deck
-now integrates with Gear's method at the 4 ns limit, which completed both failing samples in one-off
-runs; the cal bench was not rerun in full with it, and the whole `.ci/run` was not repeated. The LNA, the phase
+The figures below come from one clean-clone run of `.ci/run` on commit adb41a6 (2026-12-21), with
+`signoff run signoff/leemix.toml` and the other configurations beside it. The cells and benches
+are those of 8c589c0; the later commits changed records, documents and a record's make target.
+The cal search deck integrates with Gear's method, and every cal run completed. The LNA, the phase
 generator and the mixer are simulated from their extracted layouts, with capacitance only,
 wherever a bench uses them, and every other block, bb_amp among them, from its schematic. signoff
 marks a row "on the schematic" when any block of its bench is a schematic. The model rows come from
@@ -73,12 +70,12 @@ every row at every corner from the same run.
 | Gain at the LO over gain at 20 MHz offset | at least 15 | 20.1 | dB | tt_1v20_27C flo=928000000.0 | 20.1 | 20.1 | met on the schematic |
 | DSB noise figure, estimate from .noise of LNA and baseband amplifier with 25% folding | at most 8 | 6.6489 | dB | ss_1v08_85C flo=928000000.0 | 4.4402 | 6.6489 | met on the schematic |
 | I/Q phase error from the LO phase edges at 928 MHz, mean +/- 3 sigma, extracted | at least -2, at most 2 | -0.79932 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.79932 | 0.60588 | met |
-| I differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 |  | mV |  |  |  | not measured |
-| Q differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 |  | mV |  |  |  | not measured |
-| Calibration clocks from reset release to done, every sample | at most 16 |  | cycles |  |  |  | not measured |
+| I differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 | 3.0067 | mV | ss_1v08_m40C, 3sigma of 16 samples | -1.8801 | 3.0067 | met on the schematic |
+| Q differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 | 1.8834 | mV | ss_1v08_m40C, 3sigma of 16 samples | -1.6444 | 1.8834 | met on the schematic |
+| Calibration clocks from reset release to done, every sample | at most 16 | 15 | cycles | tt_1v20_27C sample 1 | 15 | 15 | met on the schematic |
 | Supply power with the LO running at 928 MHz | at most 14 | 12.791 | mW | tt_1v20_27C flo=928000000.0 | 12.791 | 12.791 | met on the schematic |
-| I differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit |  | mV |  |  |  | not measured (stretch) |
-| Q differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit |  | mV |  |  |  | not measured (stretch) |
+| I differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit | -2.8304 | mV | tt_1v20_27C, 3sigma of 16 samples | -2.9224 | 2.4983 | measured on the schematic (stretch) |
+| Q differential output offset before trim, calibration state at code 32, mean +/- 3 sigma | no limit | -3.6012 | mV | tt_1v20_27C, 3sigma of 16 samples | -3.603 | 4.6874 | measured on the schematic (stretch) |
 | Baseband amplifier differential loop phase margin | at least 45 | 63.131 | deg | ff_1v32_m40C | 63.131 | 72.367 | met on the schematic |
 | Baseband amplifier common-mode loop phase margin | at least 45 | 57.811 | deg | ss_1v08_85C | 57.811 | 60.932 | met on the schematic |
 | LNA shunt-feedback loop phase margin | at least 45 | 133.06 | deg | ss_1v08_m40C | 133.06 | 147.26 | met on the schematic |
@@ -91,8 +88,8 @@ every row at every corner from the same run.
 | Worst setup slack at slow and fast corners, 5% derate | at least 0 | 28.933 | ns | tt_1v20_27C | 28.933 | 28.933 | met |
 | Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1242 | ns | tt_1v20_27C | 0.1242 | 0.1242 | met |
 | S11 at RFIN with the board's DC block, from the RFIN phasor and the source current of the cg run | at most -10 | -12.723 | dB | ss_1v08_m40C flo=928000000.0 | -16.472 | -12.723 | met on the schematic |
-| I differential output offset with the LO held at the codes found, mean +/- 3 sigma | at least -3, at most 3 |  | mV |  |  |  | not measured |
-| Q differential output offset with the LO held at the codes found, mean +/- 3 sigma | at least -3, at most 3 |  | mV |  |  |  | not measured |
+| I differential output offset with the LO held at the codes found, mean +/- 3 sigma | at least -3, at most 3 | 2.2279 | mV | ff_1v32_m40C, 3sigma of 16 samples | -1.5427 | 2.2279 | met on the schematic |
+| Q differential output offset with the LO held at the codes found, mean +/- 3 sigma | at least -3, at most 3 | 2.1065 | mV | ff_1v32_m40C, 3sigma of 16 samples | -1.4543 | 2.1065 | met on the schematic |
 | I/Q phase error from the LO pulse centres at 928 MHz at the slow, cold corner, mean +/- 3 sigma, extracted | at least -2, at most 2 | -1.46 | deg | ss_1v08_m40C flo=928000000.0, 3sigma of 30 samples | -1.46 | 0.82639 | met |
 | LO180 after LO0 or LO270 after LO90 less 180 degrees, the worse pair, mean +/- 3 sigma, extracted | at least -2, at most 2 | 1.7064 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.51845 | 1.7064 | met |
 | Bias reference current after a slow supply ramp, over its nominal value, at each BIAS code | at least 0.5 | 1 |  | tt_1v20_27C bias0=0 bias1=0 | 1 | 1 | met on the schematic |
@@ -119,15 +116,14 @@ rose from 11.51 to 12.79 mW, most of it in phase_gen. bb_amp's common-mode loop 
 output common mode within 12.6 mV of VCM at every BIAS code and corner, and within 12.0 mV at the
 crossings (bb_amp from its schematic, LNA and mixer extracted).
 
-leemix ends SIGNOFF FAIL in that run, because the cal sample above gave no value, so offset_i,
-offset_q, calibration_clocks and the held offsets were not measured. What is open is in
-`signoff/pending`, each with its figure:
+leemix ends SIGNOFF OPEN in that run, with only the listed fault miss below open. What is open is
+in `signoff/pending`, each with its figure:
 - The planted fault lna_rf_fifth_model is a listed miss: the LNA's feedback resistor at a fifth of
   its value moves the model's own gain but still meets 18 dB. The same patch fails noise_figure at
   every corner, where its other entry is caught.
 - The reception offset and cg's steps are not yet read settled, the logic's route loads are
   estimates, bb_amp's layout is not in the chain, the complement path of the splitter still has a
-  TG where the true path has an inverter, and CI took 537 CPU minutes.
+  TG where the true path has an inverter, and CI took 736 CPU minutes in that run.
 
 lna, bb_amp, mixer, phase_gen and crossings end SIGNOFF PASS. The SAR fault fails sar_bench in
 Icarus and in Verilator, the LO90/LO270 swap fails phase_gen's I/Q row, the mixer's gate strap
@@ -147,7 +143,7 @@ Longer records run outside CI, and each writes a note that names the commit it r
 |---|---|
 | `make crossings` | cg at the hot crossings and the phase, cal, nf, stab and startup benches at seven crossings of process, supply, temperature and passives, with no mismatch. Writes doc/crossings.md |
 | `make trim-compare` | The cal bench at the four corners with a second reception at code 32, so that code 32 and the codes found are compared in both states. Writes doc/offset_trim.md |
-| `make settle-records` | cg and cal as CI runs them beside the same benches with 1 us steps and 400 ns of reception, at tt_1v20_27C and ss_1v08_m40C. Writes doc/records/settling.md |
+| `make settle-records` | cg and cal as CI runs them beside the same benches with 1 us steps and 400 ns of reception, at tt_1v20_27C and ss_1v08_m40C, cg with no mismatch and cal with 4 samples. Writes doc/records/settling.md (`make settle-report` rewrites it from the runs) |
 | `make bias-cg` | cg at BIAS 01 and 10 at ss_1v08_m40C and ff_1v32_m40C. Writes doc/records/bias_cg.md |
 | `make layout-images` | The pictures of the drawn cells in doc/img |
 | `make model-calibration` | The model's calibration over 1,000 random offsets at tt, with the parameters of the model bench's block simulations. Writes doc/records/model_calibration.md and .csv |
@@ -198,29 +194,29 @@ the `/usr/bin/time` figure below.
 
 | Bench | Runs | Run minutes | Longest run, minutes |
 |---|---|---|---|
-| cal | 64 | 202.0 | 4.9 |
-| cg | 8 | 132.1 | 22.3 |
-| model | 4 | 51.2 | 17.0 |
-| rej | 1 | 31.1 | 31.1 |
-| phase | 60 | 27.3 | 0.6 |
-| rx | 1 | 27.1 | 27.1 |
-| iip3 | 1 | 24.8 | 24.8 |
-| hold | 4 | 12.6 | 3.5 |
-| npath | 1 | 10.4 | 10.4 |
-| power | 4 | 6.7 | 1.7 |
-| power_reset | 4 | 3.6 | 1.0 |
-| startup_codes | 16 | 2.4 | 0.2 |
-| sar_flow | 1 | 1.3 | 1.3 |
-| clk_input | 4 | 1.0 | 0.3 |
-| model_gain | 1 | 0.5 | 0.5 |
-| sar_bench_verilator | 1 | 0.5 | 0.5 |
-| startup | 4 | 0.5 | 0.1 |
-| nf | 4 | 0.2 | 0.1 |
+| cal | 64 | 286.6 | 6.1 |
+| cg | 8 | 201.1 | 33.2 |
+| model | 4 | 64.3 | 21.3 |
+| rej | 1 | 38.1 | 38.1 |
+| rx | 1 | 37.7 | 37.7 |
+| phase | 60 | 35.3 | 0.7 |
+| iip3 | 1 | 30.7 | 30.7 |
+| npath | 1 | 14.9 | 14.9 |
+| hold | 4 | 14.4 | 3.9 |
+| power | 4 | 8.7 | 2.3 |
+| power_reset | 4 | 5.1 | 1.4 |
+| startup_codes | 16 | 3.5 | 0.3 |
+| sar_flow | 1 | 1.8 | 1.8 |
+| clk_input | 4 | 1.3 | 0.4 |
+| startup | 4 | 0.8 | 0.2 |
+| model_gain | 1 | 0.6 | 0.6 |
+| sar_bench_verilator | 1 | 0.6 | 0.6 |
+| nf | 4 | 0.3 | 0.1 |
 | sar_bench | 1 | 0.2 | 0.2 |
-| stab | 4 | 0.2 | 0.0 |
+| stab | 4 | 0.2 | 0.1 |
 | bias | 4 | 0.0 | 0.0 |
 | sar_reset | 1 | 0.0 | 0.0 |
-| all | 193 | 535.7 | |
+| all | 193 | 746.4 | |
 
 | Bench | Simulated time a run |
 |---|---|
@@ -240,14 +236,14 @@ the `/usr/bin/time` figure below.
 | sar_bench, sar_bench_verilator, sar_reset | Icarus and Verilator: 4.4 us of cal_sar with seven instances of the model; Icarus: 0.65 us of cal_sar alone |
 | sar_flow | the OpenROAD flow on cal_sar with 2 cores, then one OpenSTA session for each corner |
 
-The whole of `.ci/run` on commit 3f55d3e took 76.9 minutes on 8 cores (07:15 to 08:32 UTC,
-2026-12-21), and `/usr/bin/time` around it counted 537 CPU minutes (32,219 s user and 167 s system,
-every configuration, the build and the tests), with nothing else running beside it. That is within
-the 120 minutes that CI allows, but above the 330 CPU minutes and 50 minutes aimed at in this round
-and the aim of 240, so ci_cpu_minutes stands in `signoff/pending` with that figure. The run of
-eefed57 took 432 CPU minutes and 62.5 minutes. The resized phase_gen extracts as 282 devices
-against 235 and its stronger edges add 6 to 20% time points to the whole-chain runs, the logic's
-output buffers add about 8% to each cal run, and the model bench's transistor run is 50 ns longer.
+The whole of `.ci/run` on commit adb41a6 took 108.5 minutes on 8 cores (13:52 to 15:41 UTC,
+2026-12-21), and `/usr/bin/time` around it counted 736 CPU minutes (43,924 s user and 232 s system,
+every configuration, the build and the tests). For about its first quarter hour it shared the cores
+with the last runs of the records on 8c589c0. The run of 3f55d3e, with the same benches and nothing
+beside it, took 537 CPU minutes and 76.9 minutes, and the landing run of 8c589c0 took 91 minutes.
+All are within the 120 minutes that CI allows but above the 330 CPU minutes and 50 minutes aimed
+at in this round and the aim of 240, so ci_cpu_minutes stands in `signoff/pending`. The run
+minutes in the table above are wall minutes of runs and rose with the machine's load.
 
 What was done for the time since the first cut:
 - The cal bench runs the search with cal_sar and the reception of rx_analog in separate decks that

@@ -45,7 +45,7 @@ with its parameters from block simulations at the corner. The logic rows come fr
 Icarus and from its routed layout.
 
 <!-- results table: written by tools/datasheet_table.py, do not edit by hand -->
-From the clean-clone run of `.ci/run` on commit 3f55d3e, 2026-12-21. One cal run stopped there (ss_1v08_85C, sample 11), so the cal rows have no figure in this run; the cal bench at tt_1v20_27C with the later Gear integration is in signoff/pending.
+From the clean-clone run of `.ci/run` on commit adb41a6, 2026-12-21.
 
 | Row | Limit | tt_1v20_27C | ss_1v08_85C | ff_1v32_m40C | ss_1v08_m40C | From |
 |---|---|---|---|---|---|---|
@@ -57,12 +57,12 @@ From the clean-clone run of `.ci/run` on commit 3f55d3e, 2026-12-21. One cal run
 | rejection_20mhz | at least 15 dB | 20.1 |  |  |  | extracted core |
 | noise_figure | at most 8 dB | 5.416 | 6.649 | 4.44 | 5.357 | schematic, LNA and mixer extracted |
 | iq_phase_error | -2 to 2 deg | -0.799 to 0.606 |  |  |  | extracted core |
-| offset_i | -15 to 15 mV | not measured |  |  |  | extracted core |
-| offset_q | -15 to 15 mV | not measured |  |  |  | extracted core |
-| calibration_clocks | at most 16 cycles | not measured |  |  |  | extracted core |
+| offset_i | -15 to 15 mV | -1.29 to 1.77 | -0.959 to 2 | -1.88 to 2.39 | -0.885 to 3.01 | extracted core |
+| offset_q | -15 to 15 mV | -1.38 to 1.54 | -1.25 to 1.18 | -1.56 to 1.74 | -1.64 to 1.88 | extracted core |
+| calibration_clocks | at most 16 cycles | 15 (all 16) | 15 (all 16) | 15 (all 16) | 15 (all 16) | extracted core |
 | power | at most 14 mW | 12.79 |  |  |  | extracted core |
-| offset_untrimmed_i | reported (stretch) | not measured |  |  |  | extracted core |
-| offset_untrimmed_q | reported (stretch) | not measured |  |  |  | extracted core |
+| offset_untrimmed_i | reported (stretch) | -2.83 to 2.45 | -2.65 to 2.5 | -2.92 to 2.47 | -2.85 to 2.49 | extracted core |
+| offset_untrimmed_q | reported (stretch) | -3.6 to 4.62 | -3.54 to 4.69 | -3.6 to 4.6 | -3.34 to 4.33 | extracted core |
 | bb_loop_phase_margin | at least 45 deg | 67.65 | 71.14 | 63.13 | 72.37 | schematic |
 | bb_cmfb_phase_margin | at least 45 deg | 58.8 | 57.81 | 58.34 | 60.93 | schematic |
 | lna_loop_phase_margin | at least 45 deg | 142.2 | 142.8 | 147.3 | 133.1 | schematic |
@@ -75,8 +75,8 @@ From the clean-clone run of `.ci/run` on commit 3f55d3e, 2026-12-21. One cal run
 | logic_setup_slack | at least 0 ns | 28.93 |  |  |  | routed logic |
 | logic_hold_slack | at least 0 ns | 0.1242 |  |  |  | routed logic |
 | input_match | at most -10 dB | -13.81 / -14.02 | -15.89 / -15.37 | -16.47 / -15.77 | -12.9 / -12.72 | extracted core |
-| offset_held_i | -3 to 3 mV | not measured |  |  |  | extracted core |
-| offset_held_q | -3 to 3 mV | not measured |  |  |  | extracted core |
+| offset_held_i | -3 to 3 mV | -1.35 to 2.06 | -1.02 to 1.74 | -1.54 to 2.23 | -0.78 to 1.29 | extracted core |
+| offset_held_q | -3 to 3 mV | -1.23 to 2.1 | -1.06 to 1.75 | -1.45 to 2.11 | -0.862 to 1.45 | extracted core |
 | iq_phase_error_cold | -2 to 2 deg |  |  |  | -1.46 to 0.826 | extracted core |
 | pair_spacing | -2 to 2 deg | -0.518 to 1.71 |  |  |  | extracted core |
 | bias_start_up_codes | at least 0.5 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | schematic, LNA and mixer extracted |
