@@ -238,7 +238,7 @@ the `/usr/bin/time` figure below.
 
 The whole of `.ci/run` on commit adb41a6 took 108.5 minutes on 8 cores (13:52 to 15:41 UTC,
 2026-12-21), and `/usr/bin/time` around it counted 736 CPU minutes (43,924 s user and 232 s system,
-every configuration, the build and the tests). For about its first quarter hour it shared the cores
+every configuration, the build and the tests). For about its first 10 minutes it shared the cores
 with the last runs of the records on 8c589c0. The run of 3f55d3e, with the same benches and nothing
 beside it, took 537 CPU minutes and 76.9 minutes, and the landing run of 8c589c0 took 91 minutes.
 All are within the 120 minutes that CI allows but above the 330 CPU minutes and 50 minutes aimed

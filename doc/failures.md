@@ -430,3 +430,13 @@ replaces says so in its first line. Runs named one-off were made during design a
 - Fix: the transistor run lasts 600 ns and its second step is read from 450 ns. The bench passes
   at all four corners (0.30 to 0.43 dB, clean-clone run of 3f55d3e).
 
+
+## Settling record drew mismatch for every bench
+- Seen: `make settle-records` on commit 8c589c0 started cg and the 3 us cg_long at samples 1 to 4
+  as well as without mismatch, about four times the CPU planned; the sampled cg runs were stopped
+  by hand after 10 to 45 minutes and are not in the record.
+- Cause: `signoff sim --samples 4` draws every bench it runs, not only the cal benches whose rows
+  have samples.
+- Fix: the target runs cg and cg_long with `--samples 0` and cal and cal_long with `--samples 4`
+  in two folders, and `make settle-report` writes the record from them (tools/settle_compare.py
+  reads several folders). doc/records/settling.md was written by settle-report from the first run.
