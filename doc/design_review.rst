@@ -7,7 +7,7 @@ cases were checked against the first cut by the shortest simulation that shows t
 cut was then reviewed with simulations at corners and crossings (rows C1 to C4), and the plan
 for the corners, the drawn core, the model and the logic was read once more (rows R3.1 to R3.6).
 The signed-off design was then reviewed as a designer would, with runs that no configuration held
-and the model run as a chip's simulation would use it (rows R4.1 to R4.10), and the plan for the
+and the model run as a chip's simulation would use it (rows R4.1 to R4.11), and the plan for the
 rest of the core and the eight-phase variant was read by hand (rows R5.1 to R5.6).
 Each case below names the bench, run or test that covers it, or the later part that brings it.
 
@@ -337,6 +337,12 @@ Each case below names the bench, run or test that covers it, or the later part t
        cell grew from 235 to 282 devices with the reset and keepers, and the latches settle before the gates' edge (Design
        failures, "I/Q phase error over mismatch at the slow, cold corner").
      - phase at ss_1v08_m40C (iq_phase_error_cold)
+   * - R4.11
+     - The I/Q error and out-of-band IIP3 rows named no reference; rising edges or the source's
+       available power give other figures.
+     - minor
+     - The descriptions name pulse centres and RFIN pin voltage as power into 50 ohm.
+     - phase and iip3 at tt
    * - R5.1
      - Gating one 50% counter level with one CLK4X half gives two pulses per LO period.
      - serious

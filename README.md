@@ -64,12 +64,12 @@ every row at every corner from the same run.
 |---|---|---|---|---|---|---|---|
 | Reset, calibration and reception in one run: conversion gain after calibration | at least 18 | 26.64 | dB | tt_1v20_27C flo=928000000.0 | 26.64 | 26.64 | met on the schematic |
 | Wanted over image sideband of I + jQ for a tone at the LO | at least 20 | 34.108 | dB | ss_1v08_m40C flo=863000000.0 | 34.108 | 46.64 | met on the schematic |
-| Out-of-band IIP3, tones at 20 and 39 MHz offset | at least -10 | 1.0419 | dBm | tt_1v20_27C flo=928000000.0 | 1.0419 | 1.0419 | met on the schematic (stretch) |
+| Out-of-band IIP3, tones at 20 and 39 MHz above the LO, referred to the RFIN pin voltage as power into 50 ohm | at least -10 | 1.0419 | dBm | tt_1v20_27C flo=928000000.0 | 1.0419 | 1.0419 | met on the schematic (stretch) |
 | Real-number model minus transistors, conversion gain at the same corner | at least -1, at most 1 | 0.42639 | dB | ff_1v32_m40C flo=928000000.0 | 0.29754 | 0.42639 | met on the schematic |
 | Conversion gain, tone at the LO, RSS of I and Q, phase generator and mixer extracted | at least 18 | 24.849 | dB | ss_1v08_m40C flo=928000000.0 | 24.849 | 27.473 | met on the schematic |
 | Gain at the LO over gain at 20 MHz offset | at least 15 | 20.1 | dB | tt_1v20_27C flo=928000000.0 | 20.1 | 20.1 | met on the schematic |
 | DSB noise figure, estimate from .noise of LNA and baseband amplifier with 25% folding | at most 8 | 6.6489 | dB | ss_1v08_85C flo=928000000.0 | 4.4402 | 6.6489 | met on the schematic |
-| I/Q phase error from the LO phase edges at 928 MHz, mean +/- 3 sigma, extracted | at least -2, at most 2 | -0.79932 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.79932 | 0.60588 | met |
+| I/Q phase error from the LO pulse centres, the mean of each pulse's rising and falling edges, at 928 MHz, mean +/- 3 sigma, extracted | at least -2, at most 2 | -0.79932 | deg | tt_1v20_27C flo=928000000.0, 3sigma of 30 samples | -0.79932 | 0.60588 | met |
 | I differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 | 3.0067 | mV | ss_1v08_m40C, 3sigma of 16 samples | -1.8801 | 3.0067 | met on the schematic |
 | Q differential output offset in reception after calibration, mean +/- 3 sigma | at least -15, at most 15 | 1.8834 | mV | ss_1v08_m40C, 3sigma of 16 samples | -1.6444 | 1.8834 | met on the schematic |
 | Calibration clocks from reset release to done, every sample | at most 16 | 15 | cycles | tt_1v20_27C sample 1 | 15 | 15 | met on the schematic |

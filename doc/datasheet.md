@@ -43,6 +43,9 @@ layouts (capacitance only) with the other blocks from their schematics. The star
 BIAS1 BIAS0 at 00, 10, 01 and 11 in that order. "Model" is the real-number model
 with its parameters from block simulations at the corner. The logic rows come from cal_sar's RTL in
 Icarus and from its routed layout.
+iq_phase_error and iq_phase_error_cold take each phase from its pulse centres, the mean of each
+pulse's rising and falling VDD/2 crossings. oob_iip3 refers the tones and the product to the RFIN
+pin voltage as power into 50 ohm, not to the source's available power.
 
 <!-- results table: written by tools/datasheet_table.py, do not edit by hand -->
 From the clean-clone run of `.ci/run` on commit adb41a6, 2026-12-21.
