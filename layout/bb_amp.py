@@ -148,7 +148,7 @@ def width_of(fingers, length):
 
 # RINGS
 # Taps drawn as PCell bars: full-width bars at the bottom and top, side bars between them and
-# inner bars across the well between rows. Bars stop 0.5 um short of each other, so their
+# inner bars across the ring between rows. Bars stop 0.5 um short of each other, so their
 # contact arrays keep apart, and plain diffusion and Metal1 join them.
 def ring(tap, x1, y1, x2, y2, inner=(), bar=1.0):
     implant = ("nBuLay", 0.24) if tap == "ntap1" else ("pSD", 0.03)
@@ -179,8 +179,9 @@ rings = []
 bars = []
 
 
-def well_tie(low):
-    """A tap bar under the tracks of a PMOS row, so no device sits far from a well tie (LU.a)."""
+def tie_bar(low):
+    """A tap bar under the tracks of a row, so no part of a device's diffusion sits more than 20 um
+    from a tie: a well tie in a PMOS well (LU.a), a substrate tie among the NMOS rows (LU.b)."""
     bars.append(low - 1.4)
     return low - 1.9
 
@@ -197,13 +198,13 @@ y = start_row(10.75, 4)
 strips, _ = alternating(40, "OUTN", "OUTP", "VDD")
 s, g = row("pmos", 1.0, y, [(-width_of(40, 1.0) / 2, strips, ["IB"] * 40)], [10.75])
 low, _ = wire_row(s, g, y, ["VDD", "OUTN", "OUTP"], ["IB"])
-cursor = well_tie(low)
+cursor = tie_bar(low)
 
 y = start_row(10.0, 3)
 strips = ["VDD" if index % 2 == 0 else "TAIL" for index in range(41)]
 s, g = row("pmos", 1.0, y, [(-width_of(40, 1.0) / 2, strips, ["IB"] * 40)], [10.0])
 low, _ = wire_row(s, g, y, ["VDD", "TAIL"], ["IB"])
-cursor = well_tie(low)
+cursor = tie_bar(low)
 
 y = start_row(20.0, 6)
 mb0_x = -(width_of(2, 1.0) + width_of(4, 4.0) + width_of(16, 1.0) + 4.0) / 2
@@ -240,7 +241,7 @@ for _ in range(3):
                (-pair_x + 0.8, ["TAIL", "TAIL"], [None])]
     s, g = row("pmos", 1.5, y, islands, [10.0] * 3)
     low, _ = wire_row(s, g, y, ["TAIL", "TRIMP", "TRIMN"], ["SUMP", "SUMN"])
-    cursor = well_tie(low)
+    cursor = tie_bar(low)
 
 y = start_row(10.0, 3)
 strips = ["TAIL" if k % 2 == 0 else "VBN" for k in range(7)]
@@ -273,7 +274,7 @@ for nets, gates, width in ((["VSS", "VSS"], [None], dummy), (["SLP", "TRIMP", "S
     x += width + 0.6
 s, g = row("nmos", 4.0, y, islands, [7.5] * 5)
 low, _ = wire_row(s, g, y, ["VSS", "SLP", "SLN", "TRIMP", "TRIMN"], ["VBN"])
-cursor = low - 1.0
+cursor = tie_bar(low)
 
 y = start_row(5.6, 5)
 groups = (("TRIMP", "TRIMN", 12), ("CMD", "CMC", 8))
@@ -288,7 +289,8 @@ for first, second, count in groups:
 s, g = row("nmos", 2.25, y, islands, [5.6] * 6)
 low, _ = wire_row(s, g, y, ["VSS", "TRIMP", "TRIMN", "CMD", "CMC"], ["CMC", "CMD"])
 nmos_bottom = low - 1.0
-rings.append(("ptap1", "VSS", nmos_bottom, nmos_top, []))
+rings.append(("ptap1", "VSS", nmos_bottom, nmos_top, bars[:]))
+bars.clear()
 cursor = nmos_bottom - 3.0
 
 # RINGS

@@ -239,12 +239,15 @@ capacitors) above them, I on the left and Q on the right.
 
 ![mixer layout](img/mixer_layout.png)
 
-bb_amp, 82,668 um2 in LVS. The PMOS rows (second-stage loads and tails, the CMFB pair, then the
+bb_amp, 82,932 um2 in LVS. The PMOS rows (second-stage loads and tails, the CMFB pair, then the
 input pair in three 40-finger rows) sit over the NMOS rows and the resistors, with the MIM
 capacitors in mirrored columns on both sides. The input pair and the loads alternate A B B A with
-dummies at the row ends. The cell passes its own configuration (open-loop gain 43.2 dB at tt,
-43.4 dB at ss_1v08_m40C and 44.4 dB at ff_1v32_m40C, extracted, in the clean-clone run named
-above), but the chain simulates its schematic, because its 302 extracted MOS instances would take
-the chain past 600.
+dummies at the row ends. Where a ring alone would leave diffusion more than 20 um from a tie, a
+tap bar runs across the ring between two rows; a one-off KLayout check of the drawn cell on
+2026-12-24 found every part of its diffusion within 20 um of a well or substrate tie. The cell
+passes its own configuration (the area above and an open-loop gain of 43.2 dB at tt, 43.4 dB at
+ss_1v08_m40C and 44.4 dB at ff_1v32_m40C, extracted, in a one-off `signoff run
+signoff/bb_amp.toml` of this layout on 2026-12-24), but the chain simulates its schematic, because
+its 302 extracted MOS instances would take the chain past 600.
 
 ![bb_amp layout](img/bb_amp_layout.png)

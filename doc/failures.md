@@ -440,3 +440,13 @@ replaces says so in its first line. Runs named one-off were made during design a
 - Fix: the target runs cg and cg_long with `--samples 0` and cal and cal_long with `--samples 4`
   in two folders, and `make settle-report` writes the record from them (tools/settle_compare.py
   reads several folders). doc/records/settling.md was written by settle-report from the first run.
+
+## bb_amp's fixed-load row stood too far from a substrate tie
+- Seen: a check of the drawn bb_amp outside this project's sign-off reported LU.b (each part of
+  N+ active outside NWell within 20 um of a substrate tie) three times, at (-18.4, 0.6), (0, 0.6)
+  and (18.4, 0.6) um: the middles of the fixed-load row. signoff's run of the kit's deck passed,
+  because that deck flags only an N+ region that reaches no tie at all, not its parts.
+- Cause: the NMOS rows had only their ring, 88 um wide and 53 um high. The fixed-load row, 7.5 um
+  high, sits in its middle, and the top of the row's middle stood about 25 um from the nearest tie.
+- Fix: a substrate-tie bar across the ring under the fixed-load row's tracks, as the PMOS wells
+  have, which leaves every part of the row within 10 um of a tie.
